@@ -1,0 +1,78 @@
+* dac: trim DAC through the npn pair, codes 0 to 15
+.include ../ip/bias_ref.sp
+.include ../ip/trim_dac.sp
+.include ../ip/npn_pair.sp
+
+Vdd vdd 0 {vdd}
+
+* reference, MB replaced by its gate level
+XREF ilna idac vdd 0 bias_ref
+Vilna ilna 0 0.74
+
+* DAC into the npn pair
+XDAC idac t0 t1 t2 t3 lin_en iout vdd 0 trim_dac
+XPAIR g s casc iout 0 npn_pair
+
+* M1 gate bias, coil loss, QA collector held near the cascode source
+Vg g 0 0.74
+Rs s 0 1
+Vcasc casc 0 0.5
+
+* trim pins, each driven through 1 kohm
+* The selects are 0 or 1 and the E sources scale them to vdd, so alter needs no supply value.
+Esel0 d0 0 sel0 0 {vdd}
+Esel1 d1 0 sel1 0 {vdd}
+Esel2 d2 0 sel2 0 {vdd}
+Esel3 d3 0 sel3 0 {vdd}
+Eselen den 0 selen 0 {vdd}
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vsel2 sel2 0 0
+Vsel3 sel3 0 0
+Vselen selen 0 1
+Rt0 d0 t0 1k
+Rt1 d1 t1 1k
+Rt2 d2 t2 1k
+Rt3 d3 t3 1k
+Rlen den lin_en 1k
+
+.control
+set num_threads=1
+save vcasc#branch
+
+* code sweep
+let icq = vector(16)
+let code = 0
+while code < 16
+  let b0 = code % 2
+  let b1 = floor(code / 2) % 2
+  let b2 = floor(code / 4) % 2
+  let b3 = floor(code / 8) % 2
+  alter vsel0 dc = $&b0
+  alter vsel1 dc = $&b1
+  alter vsel2 dc = $&b2
+  alter vsel3 dc = $&b3
+  op
+  let icq[code] = -i(vcasc)
+  let code = code + 1
+end
+
+* pair off at full code
+alter vselen dc = 0
+op
+let ioff = -i(vcasc)
+
+let lsb = (icq[15] - icq[0]) / 15
+let steps = icq[1,15] - icq[0,14]
+let min_step_lsb = vecmin(steps) / lsb
+let fs_ua = icq[15] * 1e6
+let i_code0_ua = icq[0] * 1e6
+let i_code15_ua = icq[15] * 1e6
+let off_ua = ioff * 1e6
+echo "min_step_lsb = $&min_step_lsb"
+echo "fs_ua = $&fs_ua"
+echo "i_code0_ua = $&i_code0_ua"
+echo "i_code15_ua = $&i_code15_ua"
+echo "off_ua = $&off_ua"
+.endc
+.end

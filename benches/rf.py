@@ -1,0 +1,109 @@
+"""Transient decks of the whole IP for the RF command benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path.cwd()
+FILES = ["ip/coil.sp", "ip/arete_lna.sp", "benches/mixer_load.sp"]
+# Trapezoidal steps of at most 8 ps read the IIP3 within 0.01 dB of gear at 4 ps,
+# in 60 % of the time; at 16 ps the read is off by 2 dB. Gear damps the tones at
+# coarse steps, which is why it needs the finer step.
+METHOD = "trap"
+STEP = "4p"
+MAX_STEP = "8p"
+STOP = "60n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    code: int
+    lin_en: bool
+    tone1: float
+    tone2: float
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def header(trim_conditions=False):
+    """The corner's header, or for the trim search the same process at 27 C and 1.2 V."""
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    if not trim_conditions:
+        return text
+    text, temps = re.subn(r"(?mi)^\.temp\s+\S+", ".temp 27", text)
+    text, supplies = re.subn(r"(?mi)^\.param\s+vdd\s*=\s*\S+", ".param vdd=1.2", text)
+    if temps != 1 or supplies != 1:
+        raise BenchError("the header has no single .temp and .param vdd line to replace")
+    return text
+
+
+def deck(title, head, runs, f1, f2):
+    """One deck with a transient from the operating point for each run."""
+    lines = [title, head, f".include {environment('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT / name}" for name in FILES]
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        f"Vtone1 emf 0 dc 0 sin(0 0 {f1:.9g})",
+        f"Vtone2 emf2 emf dc 0 sin(0 0 {f2:.9g})",
+        "Rsrc emf2 rfin 50",
+        f".options method={METHOD}",
+    ]
+    for pin in ("t0", "t1", "t2", "t3", "lin_en"):
+        lines += [f"V{pin} {pin}s 0 0", f"R{pin} {pin}s {pin} 1k"]
+    lines += [
+        "XIP rfin rfout t0 t1 t2 t3 lin_en vdd 0 arete_lna",
+        "XMIX rfout vdd 0 mixer_load",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let supply = v(vdd)",
+    ]
+    for run in runs:
+        lines.append("setplot op1")
+        for bit in range(4):
+            lines.append(f"alter Vt{bit} dc = {'supply' if (run.code >> bit) & 1 else '0'}")
+        lines += [
+            f"alter Vlin_en dc = {'supply' if run.lin_en else '0'}",
+            f"alter @Vtone1[sin] = [ 0 {run.tone1:.9g} {f1:.9g} ]",
+            f"alter @Vtone2[sin] = [ 0 {run.tone2:.9g} {f2:.9g} ]",
+            "save v(rfout)",
+            f"tran {STEP} {STOP} 0 {MAX_STEP}",
+            f"wrdata {run.name}.txt v(rfout)",
+            "destroy tran1",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(name, text):
+    path = folder() / f"{name}.sp"
+    path.write_text(text)
+    log = folder() / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder(),
+                                stdout=stream, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {path.name}: {errors[:3] or result.returncode}")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

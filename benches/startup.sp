@@ -1,0 +1,64 @@
+* startup: bias reference power-up on 100 ns and 1 ms supply ramps
+.include ../ip/bias_ref.sp
+.include ../ip/trim_dac.sp
+.include ../ip/lna_core.sp
+.include ../ip/npn_pair.sp
+
+* supply ramp
+* Vramp runs from 0 to 1 and Esup scales it to vdd. Its dc value of 1 gives op the full supply.
+Vramp ramp 0 dc 1 pwl(0 0 100n 1)
+Esup vdd 0 ramp 0 {vdd}
+
+* reference, current sensed on the way to MB
+XREF ilna_ref idac vdd 0 bias_ref
+Vsense ilna_ref ilna 0
+
+* LNA core and cancellation pair as in the IP
+XCORE g 0 casc out ilna vdd 0 lna_core
+* the output tank's DC path, 7 ohm
+XLOAD out vdd 0 rsil w=10u l=10u
+XPAIR g 0 casc iout 0 npn_pair
+
+* DAC at the reset code 1_1000, pins through 1 kohm
+Rt0 0 t0 1k
+Rt1 0 t1 1k
+Rt2 0 t2 1k
+Rt3 vdd t3 1k
+Ren vdd lin_en 1k
+XDAC idac t0 t1 t2 t3 lin_en iout vdd 0 trim_dac
+
+.control
+set num_threads=1
+save vsense#branch
+
+* on-state reference
+op
+let ion = i(vsense)
+
+* 100 ns ramp, 20 us settle
+tran 10n 20.1u 0 50n uic
+let npt = length(time)
+let tend = time[npt - 1]
+let ifast = i(vsense)[npt - 1]
+
+* 1 ms ramp, 20 us settle
+alter @vramp[pwl] = [ 0 0 1m 1 ]
+tran 1u 1.02m 0 2u uic
+let npt = length(time)
+let tend_slow = time[npt - 1]
+let islow = i(vsense)[npt - 1]
+
+* figures
+* A transient that stopped early or an on-state near zero leaves its figure unprinted.
+if op1.ion > 1e-6
+  if tran1.tend > 20.09e-6
+    let fast_ratio = tran1.ifast / op1.ion
+    echo "fast_ratio = $&fast_ratio"
+  end
+  if tend_slow > 1.0199e-3
+    let slow_ratio = islow / op1.ion
+    echo "slow_ratio = $&slow_ratio"
+  end
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and its fix.
+
+M1 below its g3 zero crossing
+   At V_GS 0.62 V (W 360 um) M1's g3 is positive, so the npn pair could only add to the
+   third-order term, and no QA current raised IIP3 above the pair-off +3.5 dBm. M1 now runs
+   at 65.8 uA/um (V_GS 0.74 V), above the g3 zero crossing at every process and temperature
+   corner, and the MIM ``XCEX`` makes up the gate-source capacitance that Q_in needs.
+
+Mixer load biased in triode
+   The first ``mixer_load`` left its tail at 80 mV and its input pair near weak
+   inversion. Its strongly nonlinear gate capacitance set the IM3 at the mixer gate, and
+   IIP3 fell as QA's current rose. With a linear load the cancellation worked. The load
+   now biases its input pair at about 0.7 mA a side from a replica, and the code map peaks
+   inside the code range.
+
+QA sized for M1's g3 alone
+   Four QA units on a 2.5 uA DAC unit put the optimum at code 1. ``size.py`` now includes
+   the cascode's swing at casc, which doubles Re(epsilon), and gives N = 2 with a 1.25 uA
+   unit.
+
+Gain below 10 dB at ss_hot
+   With Ld = 1 nH and a 13 dB target, gain fell to 9.97 dB at ss_hot and code 0. The wcs
+   capacitors and the slow devices moved the output resonance 5 % below the band, and the
+   loaded tank Q of 4.8 turned that into 2 dB of droop at 2.48 GHz. Ld is now 2 nH (loaded
+   Q 2.85) and the gain target 14.5 dB, which gave 12.4 dB at ss_hot.
+
+Slow transients
+   The ``function`` bench took 6 min 47 s with gear steps of 4 ps from power-up, and each
+   two-tone run about 22 s. Gear damps a sine at coarse steps (0.8 dB low at 20 ps), so it
+   needs the fine step. Trapezoidal integration holds the amplitude: the two-tone benches
+   use it with steps of at most 8 ps (IIP3 within 0.01 dB of gear at 4 ps), and the
+   ``function`` bench uses it with ``trtol=1`` and the tone starting at 800 ns, after the
+   bias has settled (within 0.02 dB, in 44 s).
+
+Start-up pull-down too strong
+   Three 0.15/10 um NMOS in series drew 0.8 uA at tt and held the start-up sense node 60 mV
+   low. Eight in series draw 0.31 uA at tt and 0.57 uA at the worst corner.
+
+Reference output spread
+   With 2/2 um NMOS in the reference, ``idac`` varied by 5 % (one sigma) over 20 seeds.
+   4/4 um devices give 3.6 %.
+
+Series resistor segments
+   Four rhigh segments in series for QB's base link gave "singular matrix" warnings at
+   their inner nodes during the operating point. One resistor of four times the length
+   replaced them.
