@@ -37,7 +37,7 @@ let source = onoise_rsrc^2
 let nf_db = 10*log10(onoise_spectrum^2/source)
 let f_coils = (onoise_r.xip.xlg.r1^2 + onoise_r.xip.xls.r1^2 + onoise_r.xip.xld.r1^2)/source
 let f_m1 = (onoise_n.xip.xcore.xm1.nsg13_lv_nmos_idid^2 + onoise_n.xip.xcore.xm1.nsg13_lv_nmos_igig^2 + onoise_n.xip.xcore.xm1.nsg13_lv_nmos_rgate^2 + onoise_n.xip.xcore.xm1.nsg13_lv_nmos_flicker^2)/source
-let f_pair = (onoise_q.xip.xpair.xqa1.qnpn13g2^2 + onoise_q.xip.xpair.xqa2.qnpn13g2^2 + onoise_q.xip.xpair.xqa3.qnpn13g2^2 + onoise_q.xip.xpair.xqa4.qnpn13g2^2 + onoise_q.xip.xpair.xqb.qnpn13g2^2 + onoise_n.xip.xpair.xrbb.nr1^2)/source
+let f_pair = (onoise_q.xip.xpair.xqa1.qnpn13g2^2 + onoise_q.xip.xpair.xqa2.qnpn13g2^2 + onoise_q.xip.xpair.xqb.qnpn13g2^2 + onoise_n.xip.xpair.xrbb.nr1^2)/source
 let f_bias = onoise_n.xip.xcore.xrb.nr1^2/source
 let f_load = (onoise_n.xip.xmatch.xrq.nr1^2 + onoise_n.xip.xcore.xm2.nsg13_lv_nmos_idid^2)/source
 echo "nf_db = $&nf_db"
@@ -59,7 +59,7 @@ let source = onoise_rsrc^2
 let nf_db = 10*log10(onoise_spectrum^2/source)
 let f_coils = (onoise_r.xip.xlg.r1^2 + onoise_r.xip.xls.r1^2 + onoise_r.xip.xld.r1^2)/source
 let f_m1 = (onoise_n.xip.xcore.xm1.nsg13_lv_nmos_idid^2 + onoise_n.xip.xcore.xm1.nsg13_lv_nmos_igig^2 + onoise_n.xip.xcore.xm1.nsg13_lv_nmos_rgate^2 + onoise_n.xip.xcore.xm1.nsg13_lv_nmos_flicker^2)/source
-let f_pair = (onoise_q.xip.xpair.xqa1.qnpn13g2^2 + onoise_q.xip.xpair.xqa2.qnpn13g2^2 + onoise_q.xip.xpair.xqa3.qnpn13g2^2 + onoise_q.xip.xpair.xqa4.qnpn13g2^2 + onoise_q.xip.xpair.xqb.qnpn13g2^2 + onoise_n.xip.xpair.xrbb.nr1^2)/source
+let f_pair = (onoise_q.xip.xpair.xqa1.qnpn13g2^2 + onoise_q.xip.xpair.xqa2.qnpn13g2^2 + onoise_q.xip.xpair.xqb.qnpn13g2^2 + onoise_n.xip.xpair.xrbb.nr1^2)/source
 let f_bias = onoise_n.xip.xcore.xrb.nr1^2/source
 let f_load = (onoise_n.xip.xmatch.xrq.nr1^2 + onoise_n.xip.xcore.xm2.nsg13_lv_nmos_idid^2)/source
 echo "nf_db = $&nf_db"

@@ -20,8 +20,9 @@ fault is listed with its failing case, its severity, what was done and what cove
      - high
      - QA's unit count and current range come from M1's epsilon in ``sizing/size.py``.
        On this kit M1's epsilon under its cascode is -0.106 + 0.013j A/V^3, far smaller than
-       the plan's estimate, so the sizing gives N = 2 and a DAC unit of 1.25 uA, with the
-       optimum inside codes 2 to 13.
+       the plan's estimate, so the sizing gives N = 2. The estimate leaves out the coils, the
+       tank and the mixer load, so the DAC unit of 2.5 uA is set from the whole circuit's code
+       map at tt, which puts the optimum at code 8.
      - ``size.py`` prints epsilon and QA's g3 at codes 0 and 15. The ``iip3`` bench prints
        ``best_code`` and the 16-code map, and the ``dac`` bench prints QA's current at codes 0
        and 15.

@@ -21,6 +21,14 @@ QA sized for M1's g3 alone
    the cascode's swing at casc, which doubles Re(epsilon), and gives N = 2 with a 1.25 uA
    unit.
 
+Trim optimum beyond the top code
+   After the tank change the whole circuit's code map at tt still rose at code 15 (7.28 dBm,
+   steps shrinking toward a peak near code 16.5), so the optimum lay outside the trim.
+   ``size.py`` estimates epsilon from M1 and its cascode alone, and the coils, tank and mixer
+   load raise the current QA needs about threefold. The DAC unit now comes from the map. It is
+   2.5 uA (a four-unit input diode), the largest unit that keeps QA's gm R_E under 0.14 at
+   code 15, and the map at tt then peaks at code 8.
+
 Gain below 10 dB at ss_hot
    With Ld = 1 nH and a 13 dB target, gain fell to 9.97 dB at ss_hot and code 0. The wcs
    capacitors and the slow devices moved the output resonance 5 % below the band, and the

@@ -4,7 +4,7 @@
 * QA, two unit emitters each with its own R_u, N = 2 from M1's epsilon (size.py)
 XQA1 casc base_a emit_a1 vss npn13G2 Nx=1
 XQA2 casc base_a emit_a2 vss npn13G2 Nx=1
-* R_u 63.9 ohm, gm R_E 0.069 at code 15 (size.py)
+* R_u 63.9 ohm, gm R_E 0.137 at code 15 (size.py)
 XREA1 emit_a1 s vss rsil w=1u l=8u
 XREA2 emit_a2 s vss rsil w=1u l=8u
 

@@ -2,16 +2,12 @@
 .subckt trim_dac iref t0 t1 t2 t3 lin_en iout vdd vss
 
 * input diode
-* eight units take the 10 uA reference, so a unit carries 1.25 uA
+* four units take the 10 uA reference, so a unit carries 2.5 uA (size.py)
 * unit: W/L of 10 at L = 2 um, long for matching
 XMD1 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 XMD2 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 XMD3 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 XMD4 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
-XMD5 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
-XMD6 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
-XMD7 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
-XMD8 iref iref vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 
 * pair off
 * lin_en low lifts the unit gates to vdd, which turns every segment off

@@ -42,6 +42,15 @@ CODE_WINDOW = (2, 13)
 TARGET_CODE = 5
 G3_COVER = 1.3
 PLANNED_QA_UNITS = 4
+GM_RE_MAX = 0.14
+DAC_REFERENCE = 10e-6
+
+# whole-circuit code map at tt from the iip3 bench (CI run of 2026-12-23, 1.25 uA unit)
+# IIP3 still rose at code 15, and its falling steps extrapolate to a peak near code 16.5.
+# The estimate above leaves out the coils, the tank and the mixer load, so the DAC unit
+# is set from this map and the estimate is printed beside it.
+MAP_UNIT = 1.25e-6
+MAP_PEAK_CODE = 16.5
 
 # kit and neighbour facts
 NPN_RE = 28.52
@@ -329,6 +338,25 @@ for _ in range(2):
     network = match(count * (qa["cbe"] + (1 + swing) * qa["cbc"]), count * qa["g1"])
 eps = epsilon(network, a1, a2, a3)
 eps_held = epsilon(network, g1, g2, g3)
+estimate_unit, estimate_optimum, estimate_code = dac_unit, unit_optimum, code_optimum
+
+
+def choose_from_map(count):
+    """The largest unit of DAC_REFERENCE / n that keeps gm R_E under GM_RE_MAX at the top code and covers the map."""
+    optimum = MAP_UNIT * (1 + MAP_PEAK_CODE)
+    for divider in range(1, 33):
+        unit_current = DAC_REFERENCE / divider
+        top = unit_current * CODES.size
+        if unit("degenerated", top)["gm"] * (NPN_RE + rsil_unit) <= GM_RE_MAX:
+            break
+    else:
+        fail("no DAC unit keeps gm R_E under the limit at the top code")
+    if top < G3_COVER * optimum:
+        fail(f"the top code's {top * 1e6:.1f} uA is under {G3_COVER} x the map's optimum of {optimum * 1e6:.1f} uA")
+    return unit_current, divider, optimum, optimum / unit_current - 1
+
+
+dac_unit, dac_divider, unit_optimum, code_optimum = choose_from_map(count)
 
 cmim_area = (passives["cmim_40x40"] / 40 - passives["cmim_10x10"] / 10) / 30
 cmim_edge = (passives["cmim_10x10"] - 100 * cmim_area) / 40
@@ -378,12 +406,18 @@ planned = size_npn(eps.real, DAC_UNIT)
 held = size_npn(eps_held.real, DAC_UNIT)
 say(f"QA at the planned DAC unit of {DAC_UNIT * 1e6:.1f} uA: N {planned[0]}, I_opt {planned[1] * 1e6:.1f} uA"
     f" per unit, code {planned[2]:.1f} (V_DS held: N {held[0]}, code {held[2]:.1f})")
-if dac_unit != DAC_UNIT:
+if estimate_unit != DAC_UNIT:
     say(f"  code {planned[2]:.1f} is outside codes {CODE_WINDOW[0]} to {CODE_WINDOW[1]},"
-        f" so the DAC unit moves from {DAC_UNIT * 1e6:.2f} to {dac_unit * 1e6:.2f} uA")
+        f" so the estimate moves the DAC unit from {DAC_UNIT * 1e6:.2f} to {estimate_unit * 1e6:.2f} uA")
 if count != PLANNED_QA_UNITS:
     say(f"  N moves from the planned {PLANNED_QA_UNITS} units to {count}")
-say(f"QA: N = ceil({G3_COVER} |Re eps| / g3_unit(top)) = {count} units, top code {top * 1e6:.1f} uA per unit,"
+say(f"whole-circuit map at tt: peak near code {MAP_PEAK_CODE} at {MAP_UNIT * 1e6:.2f} uA,"
+    f" so {unit_optimum * 1e6:.1f} uA per QA unit, {unit_optimum / estimate_optimum:.1f} x the estimate of"
+    f" {estimate_optimum * 1e6:.1f} uA (code {estimate_code:.1f} at {estimate_unit * 1e6:.2f} uA)")
+say(f"  DAC unit {DAC_REFERENCE * 1e6:.0f} uA / {dac_divider} = {dac_unit * 1e6:.2f} uA, the largest that keeps"
+    f" gm R_E at most {GM_RE_MAX} at code 15, top code {CODES.size * dac_unit / unit_optimum:.2f} x the optimum")
+say(f"QA: N = ceil({G3_COVER} |Re eps| / g3_unit(top)) = {count} units at the estimate's top code of"
+    f" {estimate_unit * CODES.size * 1e6:.1f} uA; with the map's unit, top code {top * 1e6:.1f} uA per unit,"
     f" gm R_E {top_gm_re:.3f} (g3 peaks at gm R_E = 0.14)")
 say(f"  I_opt {unit_optimum * 1e6:.1f} uA per unit, {count * unit_optimum * 1e6:.1f} uA in QA, code {code_optimum:.1f}")
 say(f"  QA g3 {g3_code0:.4f} A/V3 at code 0, {g3_code15:.4f} A/V3 at code 15 ({g3_code15 / -eps.real:.2f} x |Re eps|)")
@@ -487,7 +521,8 @@ sizes = [
     ("eps", f"{eps.real:.4f} {eps.imag:+.4f}j A/V3", "M1 under its cascode"),
     ("QA", f"{count} units, R_u {rsil_unit:.1f} ohm each", "rsil w 1 um, l 8 um"),
     ("QB", "1 unit", f"1:{count}"),
-    ("DAC", f"{dac_unit * 1e6:.2f} uA x (1 + code) per unit", f"gm R_E {top_gm_re:.3f} at code 15"),
+    ("DAC", f"{dac_unit * 1e6:.2f} uA x (1 + code) per unit",
+     f"{dac_divider}-unit input diode, gm R_E {top_gm_re:.3f} at code 15"),
     ("I_opt", f"{unit_optimum * 1e6:.1f} uA per unit, {count * unit_optimum * 1e6:.1f} uA in QA",
      f"code {code_optimum:.1f}"),
     ("QA g3", f"{g3_code0:.4f} to {g3_code15:.4f} A/V3", "codes 0 and 15"),
