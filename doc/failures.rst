@@ -1,7 +1,11 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and its fix.
+Each failure met while designing, with its cause and its fix. Every figure here is from the
+schematic. Where an entry names no other run, its figures come from ``signoff sim`` of the
+bench concerned at the corner named (tt where none is named) while designing, before commit
+6faf0ea, and those runs' outputs were not kept. Sizes and densities come from
+``sizing/sizes.txt``. The current figures are in the README.
 
 M1 below its g3 zero crossing
    At V_GS 0.62 V (W 360 um) M1's g3 is positive, so the npn pair could only add to the
@@ -22,15 +26,16 @@ QA sized for M1's g3 alone
    unit.
 
 Trim optimum beyond the top code
-   After the tank change the whole circuit's code map at tt still rose at code 15 (7.28 dBm,
-   steps shrinking toward a peak near code 16.5), so the optimum lay outside the trim.
+   In the clean-clone CI run of commit 6faf0ea the whole circuit's code map at tt still rose
+   at code 15 (7.28 dBm, steps shrinking toward a peak near code 16.5), so the optimum lay
+   outside the trim.
    ``size.py`` estimates epsilon from M1 and its cascode alone, and the coils, tank and mixer
    load raise the current QA needs about threefold. The DAC unit now comes from the map. It is
    2.5 uA (a four-unit input diode), the largest unit that keeps QA's gm R_E under 0.14 at
-   code 15, and the map at tt then peaks at code 8.
+   code 15, and in the CI run of commit 6e30c36 the map at tt peaks at code 8.
 
 Gain below 10 dB at ss_hot
-   With Ld = 1 nH and a 13 dB target, gain fell to 9.97 dB at ss_hot and code 0. The wcs
+   With Ld = 1 nH and a 13 dB target, the ``ac`` bench at ss_hot gave 9.97 dB at code 0. The wcs
    capacitors and the slow devices moved the output resonance 5 % below the band, and the
    loaded tank Q of 4.8 turned that into 2 dB of droop at 2.48 GHz. Ld is now 2 nH (loaded
    Q 2.85) and the gain target 14.5 dB, which gave 12.4 dB at ss_hot.

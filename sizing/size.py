@@ -45,7 +45,8 @@ PLANNED_QA_UNITS = 4
 GM_RE_MAX = 0.14
 DAC_REFERENCE = 10e-6
 
-# whole-circuit code map at tt from the iip3 bench (CI run of 2026-12-23, 1.25 uA unit)
+# whole-circuit code map at tt from the iip3 bench, schematic, in the clean-clone CI run of
+# commit 6faf0ea on 2026-12-23 (1.25 uA unit)
 # IIP3 still rose at code 15, and its falling steps extrapolate to a peak near code 16.5.
 # The estimate above leaves out the coils, the tank and the mixer load, so the DAC unit
 # is set from this map and the estimate is printed beside it.
@@ -341,13 +342,13 @@ eps_held = epsilon(network, g1, g2, g3)
 estimate_unit, estimate_optimum, estimate_code = dac_unit, unit_optimum, code_optimum
 
 
-def choose_from_map(count):
+def choose_from_map():
     """The largest unit of DAC_REFERENCE / n that keeps gm R_E under GM_RE_MAX at the top code and covers the map."""
     optimum = MAP_UNIT * (1 + MAP_PEAK_CODE)
     for divider in range(1, 33):
         unit_current = DAC_REFERENCE / divider
         top = unit_current * CODES.size
-        if unit("degenerated", top)["gm"] * (NPN_RE + rsil_unit) <= GM_RE_MAX:
+        if unit("degenerated", top)["gm"] * degenerated_re <= GM_RE_MAX:
             break
     else:
         fail("no DAC unit keeps gm R_E under the limit at the top code")
@@ -356,7 +357,7 @@ def choose_from_map(count):
     return unit_current, divider, optimum, optimum / unit_current - 1
 
 
-dac_unit, dac_divider, unit_optimum, code_optimum = choose_from_map(count)
+dac_unit, dac_divider, unit_optimum, code_optimum = choose_from_map()
 
 cmim_area = (passives["cmim_40x40"] / 40 - passives["cmim_10x10"] / 10) / 30
 cmim_edge = (passives["cmim_10x10"] - 100 * cmim_area) / 40
@@ -418,7 +419,7 @@ say(f"  DAC unit {DAC_REFERENCE * 1e6:.0f} uA / {dac_divider} = {dac_unit * 1e6:
     f" gm R_E at most {GM_RE_MAX} at code 15, top code {CODES.size * dac_unit / unit_optimum:.2f} x the optimum")
 say(f"QA: N = ceil({G3_COVER} |Re eps| / g3_unit(top)) = {count} units at the estimate's top code of"
     f" {estimate_unit * CODES.size * 1e6:.1f} uA; with the map's unit, top code {top * 1e6:.1f} uA per unit,"
-    f" gm R_E {top_gm_re:.3f} (g3 peaks at gm R_E = 0.14)")
+    f" gm R_E {top_gm_re:.3f} (g3 peaks at gm R_E = {GM_RE_MAX})")
 say(f"  I_opt {unit_optimum * 1e6:.1f} uA per unit, {count * unit_optimum * 1e6:.1f} uA in QA, code {code_optimum:.1f}")
 say(f"  QA g3 {g3_code0:.4f} A/V3 at code 0, {g3_code15:.4f} A/V3 at code 15 ({g3_code15 / -eps.real:.2f} x |Re eps|)")
 say(f"  with the npn's g1 and g2 in g_oB: I_opt {composite_optimum * 1e6:.1f} uA per unit,"

@@ -82,7 +82,8 @@ against transistors) have not been run.
 ### Trim at tt
 
 The trim search runs on transistors, one two-tone transient per code, with two tones of
--30 dBm each at 2.44 and 2.46 GHz. From the same run, the IIP3 map at tt in dBm is:
+-30 dBm each at 2.44 and 2.46 GHz. From the same run, on the schematic, the IIP3 map at tt
+in dBm is:
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -98,18 +99,20 @@ The best code is 8. At that code IIP3 reads 6.88 dBm at -35 dBm tones and 6.34 d
 -60 dBm, which bounds the numerical floor, lies 93 dB below the IM3 that an IIP3 at the
 -4 dBm limit would give at -30 dBm. The sizing explains the broad peak:
 the npn's g3 is real and cancels only the real part of the input stage's third-order term.
+Each two-tone transient took 10 to 11 s on one core.
 
 The optimum moves with temperature more than the plan expected. At the cold corners it
 falls to codes 0 and 1 and at the hot ones it sits at codes 6 to 9. The code chosen at 27 C
 and 1.2 V of each process corner and then held still gives 0.32 dBm or more at every corner.
 
-QA's collector current from the `dac` bench at tt, over 20 mismatch seeds, is 4.1 to 6.7 uA at
+QA's collector current from the `dac` bench at tt in the same run, on the schematic, over
+20 mismatch seeds, is 4.1 to 6.7 uA at
 code 0 and 68 to 104 uA at code 15 (the design values are 5 and 80 uA).
 
 ### Noise at tt
 
-The `noise` bench prints each part's share of the noise factor at 2.44 GHz. At tt, codes 0
-and 15, they are:
+The `noise` bench prints each part's share of the noise factor at 2.44 GHz. In the same run,
+on the schematic at tt and codes 0 and 15, they are:
 
 | part | share of F |
 |---|---|
