@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
 concrete cases by hand. A second round read the plan and the specification again. Each
 fault is listed with its failing case, its severity, what was done and what covers it now.
 Figures are from the schematic. Sizes and epsilon come from ``sizing/sizes.txt`` (``make
-sizing``), and circuit figures from the clean-clone CI run of commit 6e30c36.
+sizing``), and circuit figures from the clean-clone CI run of commit f9279f0.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ sizing``), and circuit figures from the clean-clone CI run of commit 6e30c36.
      - About 390 two-tone transients would not fit in CI's 30 minutes.
      - high
      - Transients start from the operating point with 10 ns of settling and run with
-       trapezoidal steps of at most 8 ps (10 to 11 s each on one core). Until the model
+       trapezoidal steps of at most 8 ps (10 to 14 s each on one core). Until the model
        exists the search is one two-tone per code on transistors, and no fault aims at
        ``iip3``.
      - ``.ci/run`` prints each configuration's time, and the README records the whole run's.

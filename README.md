@@ -46,7 +46,7 @@ writes `sizing/sizes.txt`. Every size in `ip/` cites that number beside the devi
 
 ## Results
 
-All figures come from one run: `bash .ci/run` on a clean clone of commit 6e30c36, on
+All figures come from one run: `bash .ci/run` on a clean clone of commit f9279f0, on
 2026-12-23, with an empty HOME. Its verdict was SIGNOFF OPEN, with every failing row on the
 pending list. Every transistor row is simulated on the schematic with estimated wire loads,
 because no layout is extracted yet. The worst corner is the worst of tt, ss_cold, ss_hot,
@@ -99,7 +99,7 @@ The best code is 8. At that code IIP3 reads 6.88 dBm at -35 dBm tones and 6.34 d
 -60 dBm, which bounds the numerical floor, lies 93 dB below the IM3 that an IIP3 at the
 -4 dBm limit would give at -30 dBm. The sizing explains the broad peak:
 the npn's g3 is real and cancels only the real part of the input stage's third-order term.
-Each two-tone transient took 10 to 11 s on one core.
+Each two-tone transient took 10 to 14 s on one core.
 
 The optimum moves with temperature more than the plan expected. At the cold corners it
 falls to codes 0 and 1 and at the hot ones it sits at codes 6 to 9. The code chosen at 27 C
@@ -142,8 +142,8 @@ The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed of
 OPEN means that everything that failed stands in `signoff/pending`, which lists every row
 not met and every part not built yet.
 
-The whole `.ci/run` took 647 s on 8 cores in the run above, of which `signoff run` took
-634 s.
+The whole `.ci/run` took 689 s on 8 cores in the run above, of which `signoff run` took
+674 s.
 
 ## Repository
 
