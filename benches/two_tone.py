@@ -191,8 +191,10 @@ def confirm(bench, pick, full):
         raise rf.BenchError(f"the search did not settle on a code in {MAX_ROUNDS} rounds")
     code = trim_search.best_read(bench.intercepts())
     drifts = [settled.drift_db for settled in bench.reads.values()]
-    figures = {"best_code": code, "best_dbm": bench.reads[code].read.iip3_dbm}
-    figures.update(sideband_figures("best", bench.reads[code].read))
+    best = bench.reads[code].read
+    figures = {"best_code": code, "best_dbm": best.iip3_dbm}
+    figures.update(sideband_figures("best", best))
+    figures["im3_balance_db"] = abs(best.iip3_low_dbm - best.iip3_high_dbm)
     if full:
         if code != pick:
             bench.run(level_tones(bench, code))
