@@ -39,7 +39,7 @@ foreach level 0 $high
   noise v(rfout) Vemf lin 1 2.44e9 2.44e9 1
   let source = onoise_rsrc^2
   let nf_db = 10*log10(onoise_spectrum^2/source)
-  let f_coils = (onoise_r.xip.xlg.r1^2 + onoise_r.xip.xls.r1^2 + onoise_r.xip.xld.r1^2)/source
+  let f_coils = (onoise_r.xip.xcoils.xlg.r1^2 + onoise_r.xip.xcoils.xls.r1^2 + onoise_r.xip.xcoils.xld.r1^2)/source
   let f_m1 = (onoise_n.xip.xcore.xcore.xm1.nsg13_lv_nmos_idid^2 + onoise_n.xip.xcore.xcore.xm1.nsg13_lv_nmos_igig^2 + onoise_n.xip.xcore.xcore.xm1.nsg13_lv_nmos_rgate^2 + onoise_n.xip.xcore.xcore.xm1.nsg13_lv_nmos_flicker^2)/source
   let f_pair = (onoise_q.xip.xcore.xpair.xqa1.qnpn13g2^2 + onoise_q.xip.xcore.xpair.xqa2.qnpn13g2^2 + onoise_q.xip.xcore.xpair.xqb.qnpn13g2^2 + onoise_n.xip.xcore.xpair.xrbb.nr1^2)/source
   let f_bias = onoise_n.xip.xcore.xcore.xrb.nr1^2/source

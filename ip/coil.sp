@@ -4,3 +4,15 @@ L1 a mid {l}
 * series loss sets Q = wL/R = 10 at the band centre
 R1 mid b {2*3.14159265*2.44e9*l/10}
 .ends coil
+
+* the IP's three coils with the wire loads outside the drawn core, for the IP and its model alike
+.subckt lna_coils gin g s out vdd vss
+XLG gin g coil l=7.93n
+XLS s vss coil l=0.39n
+XLD vdd out coil l=2n
+
+* wire loads on the core's ports, estimates of the wires to the coils and the tank
+CWG g vss 15f
+CWS s vss 15f
+CWO out vss 20f
+.ends lna_coils

@@ -4,13 +4,8 @@
 
 XMATCH rfin gin out rfout vdd vss lna_match
 
-* coils and wire loads, as in arete_lna
-XLG gin g coil l=7.93n
-XLS s vss coil l=0.39n
-XLD vdd out coil l=2n
-CWG g vss 15f
-CWS s vss 15f
-CWO out vss 20f
+* coils and wire loads
+XCOILS gin g s out vdd vss lna_coils
 
 * M1 in its gate-source and drain-source voltages
 .model m1_poly transconductor v0={m1_v0} w0={m1_w0} eta={m1_eta} cm={m1_cm} g00={m1_g00}
