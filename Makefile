@@ -8,7 +8,7 @@ COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi
 
 .PHONY: all requirements netlists layout model rules results test pytest signoff pending sizing \
-	long probes mismatch crossings cosim logic flow datasheet map map-fault
+	long probes mismatch crossings cosim logic flow datasheet map map-fault wide
 
 all: results
 
@@ -120,3 +120,11 @@ map-fault:
 	git archive HEAD | tar -x -C $(FAULT_COPY)
 	cd $(FAULT_COPY) && patch -p1 < tests/faults/dac_msb_short.patch && $(MAKE) layout model && \
 	  signoff sim design/map.toml iip3 --corner tt --out build/map
+
+# Where the tanks resonate, a record outside CI: gain and S11 over 1.8 to 3.2 GHz on the extracted
+# core at codes 0 and 15, each corner's peaks printed, plotted in doc/wide_sweep.png.
+WIDE_COMMAND := signoff sim design/wide.toml wide --corner tt,ss_cold,ff_hot -j 2 --out build/wide
+wide: layout
+	$(WIDE_COMMAND)
+	python3 design/wide.py plot build/wide/spec --png doc/wide_sweep.png \
+	  --commit $$(git rev-parse --short HEAD) --command "$(WIDE_COMMAND)"

@@ -25,6 +25,10 @@ Ren ens lin_en 1k
 XIP rfin rfout t0 t1 t2 t3 lin_en vdd 0 arete_lna
 XMIX rfout vdd 0 mixer_load
 
+* the band by default, design/wide.toml widens it
+.param fstart=2.40e9 fstop=2.48e9 fpoints=17
+.csparam fstart={fstart} fstop={fstop} fpoints={fpoints}
+
 .control
 save v(vdd) v(rfin) v(rfout) i(Vemf)
 set wr_singlescale
@@ -33,7 +37,7 @@ set wr_vecnames
 * code 0
 op
 let supply = v(vdd)
-ac lin 17 2.40e9 2.48e9
+ac lin $&fpoints $&fstart $&fstop
 let gain = v(rfout)
 let zin = -v(rfin)/i(Vemf)
 wrdata ac_code0.txt gain zin
@@ -45,7 +49,7 @@ alter Vt1 dc = supply
 alter Vt2 dc = supply
 alter Vt3 dc = supply
 op
-ac lin 17 2.40e9 2.48e9
+ac lin $&fpoints $&fstart $&fstop
 let gain = v(rfout)
 let zin = -v(rfin)/i(Vemf)
 wrdata ac_code15.txt gain zin
