@@ -7,7 +7,9 @@ R1 mid b {2*3.14159265*2.44e9*l/10}
 
 * the IP's three coils with the wire loads outside the drawn core, for the IP and its model alike
 .subckt lna_coils gin g s out vdd vss
-XLG gin g coil l=7.93n
+* Lg puts the input's S11 minimum 2 % above the midpoint of the ss_cold and ff minima on the
+* extracted core (make wide), because ss_cold's real part of 35 ohm leaves it the least room
+XLG gin g coil l=7.30n
 XLS s vss coil l=0.39n
 XLD vdd out coil l=2n
 
