@@ -172,3 +172,13 @@ Sweep deck out of memory in CI
    a14ab27 the kernel killed the sweeps of four parallel runs at tt, so ``iip3``, ``iip3_held``
    and ``model_agreement`` gave no value. The deck now destroys each plot once its file is
    written, and the bench at tt then ran with no memory warning.
+
+Input tank centred on the corners' midpoint
+   On the extracted core, with Lg 7.60 nH, C_T 1.78 pF and R_Q 134 ohm, both tanks sat on the
+   midpoint of their ss_cold and ff resonances (S11 minima at 2.369 and 2.510 to 2.520 GHz,
+   gain peaks at 2.351 and 2.528 to 2.534 GHz). The gain held 12.10 dB at ss_cold, but S11
+   there reached -13.50 dB at 2.48 GHz. The input's real part is 35 ohm at ss_cold and 47 to
+   49 ohm at the ff corners, so ss_cold tolerates the least reactance. Lg is now 7.30 nH, which
+   puts the input 2 % above the midpoint, and C_T 1.74 pF moves the output 1 % above it, for
+   -14.30 dB and 12.35 dB at ss_cold, with the ff corners at -15.34 dB or better. These runs
+   of the ``wide`` and ``ac`` benches were made on top of commit 2816599.
