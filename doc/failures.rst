@@ -187,10 +187,11 @@ Centred output tank cost IIP3
    After the retune the transistors at tt read 5.91 dBm at code 10 (sidebands 5.91 and
    8.94 dBm) against 7.31 dBm before, in ``signoff sim`` of the ``iip3`` bench on commit
    23cb838. The model at code 10, run on copies of that run's model deck with one change at a
-   time, read 7.56 dBm with the old tanks, 7.23 dBm with R_Q alone raised, 7.46 dBm with Lg
-   alone at 7.30 nH and 6.60 dBm with C_T alone at 1.74 pF. Raising the output tank by Ld in
-   place of C_T cost the same, so the loss follows the output tank's frequency and not the
-   part. Each 1 % that the output moves up costs the worse sideband about 0.3 dB. Raising R_Q
-   further with the output left lower buys less than 0.5 dB at ss_cold's 12 dB: C_T 1.90 pF
-   with R_Q 146 ohm read 6.66 dBm and 12.02 dB. The centred tank stays, because the gain aim
-   at ss_cold needs it and the intercept still meets its row with 10 dB to spare.
+   time, read 7.56 dBm with the old tanks and 6.18 dBm with the new ones, 7.23 dBm with R_Q
+   alone raised, 7.46 dBm with Lg alone at 7.30 nH and 6.60 dBm with C_T alone at 1.74 pF.
+   Raising the output tank by Ld in place of C_T cost the same, so the loss follows the output
+   tank's frequency and not the part. Each 1 % that the output moves up costs the worse
+   sideband about 0.3 dB. Leaving the output lower and raising R_Q further instead recovers
+   under 0.5 dB: C_T 1.90 pF with R_Q 146 ohm read 6.66 dBm, with 12.02 dB at ss_cold. The
+   centred tank stays, because the gain aim at ss_cold needs it and the intercept still meets
+   its row with 10 dB to spare.
