@@ -191,7 +191,7 @@ Centred output tank cost IIP3
    alone raised, 7.46 dBm with Lg alone at 7.30 nH and 6.60 dBm with C_T alone at 1.74 pF.
    Raising the output tank by Ld in place of C_T cost about the same (6.30 dBm), so the loss
    follows the output tank's frequency and not the part. Each 1 % that the output moves up
-   costs the worse sideband about 0.3 dB. Leaving the output lower and raising R_Q further instead recovers
-   under 0.5 dB: C_T 1.90 pF with R_Q 146 ohm read 6.66 dBm, with 12.02 dB at ss_cold. The
-   centred tank stays, because the gain aim at ss_cold needs it and the intercept still meets
-   its row with 10 dB to spare.
+   costs the worse sideband about 0.3 dB. Leaving the output lower and raising R_Q further
+   instead recovers under 0.5 dB: C_T 1.90 pF with R_Q 146 ohm read 6.66 dBm, with 12.02 dB
+   at ss_cold. The centred tank stays, because the gain aim at ss_cold needs it and the
+   intercept still meets its row with 10 dB to spare.
