@@ -172,3 +172,26 @@ Sweep deck out of memory in CI
    a14ab27 the kernel killed the sweeps of four parallel runs at tt, so ``iip3``, ``iip3_held``
    and ``model_agreement`` gave no value. The deck now destroys each plot once its file is
    written, and the bench at tt then ran with no memory warning.
+
+Input tank centred on the corners' midpoint
+   On the extracted core, with Lg 7.60 nH, C_T 1.78 pF and R_Q 134 ohm, both tanks sat on the
+   midpoint of their ss_cold and ff resonances (S11 minima at 2.369 and 2.510 to 2.520 GHz,
+   gain peaks at 2.351 and 2.528 to 2.534 GHz). The gain held 12.10 dB at ss_cold, but S11
+   there reached -13.50 dB at 2.48 GHz. The input's real part is 35 ohm at ss_cold and 47 to
+   49 ohm at the ff corners, so ss_cold tolerates the least reactance. Lg is now 7.30 nH, which
+   puts the input 2 % above the midpoint, and C_T 1.74 pF moves the output 1 % above it, for
+   -14.30 dB and 12.35 dB at ss_cold, with the ff corners at -15.34 dB or better. These runs
+   of the ``wide`` and ``ac`` benches were made on top of commit 2816599.
+
+Centred output tank cost IIP3
+   After the retune the transistors at tt read 5.91 dBm at code 10 (sidebands 5.91 and
+   8.94 dBm) against 7.31 dBm before, in ``signoff sim`` of the ``iip3`` bench on commit
+   23cb838. The model at code 10, run on copies of that run's model deck with one change at a
+   time, read 7.56 dBm with the old tanks and 6.18 dBm with the new ones, 7.23 dBm with R_Q
+   alone raised, 7.46 dBm with Lg alone at 7.30 nH and 6.60 dBm with C_T alone at 1.74 pF.
+   Raising the output tank by Ld in place of C_T cost about the same (6.30 dBm), so the loss
+   follows the output tank's frequency and not the part. Each 1 % that the output moves up
+   costs the worse sideband about 0.3 dB. Leaving the output lower and raising R_Q further
+   instead recovers under 0.5 dB: C_T 1.90 pF with R_Q 146 ohm read 6.66 dBm, with 12.02 dB
+   at ss_cold. The centred tank stays, because the gain aim at ss_cold needs it and the
+   intercept still meets its row with 10 dB to spare.
