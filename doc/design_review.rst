@@ -7,6 +7,9 @@ as built. Each fault is listed with its failing case, its severity, what was don
 covers it now. Rows R7 to R11 are repairs that the review of the first cut asked for. Sizes
 and epsilon come from ``sizing/sizes.txt`` (``make sizing``). The figures of R1 to R6 are from
 the schematic, in the clean-clone CI run of commit f9279f0. The others name their own runs.
+A third round read the stage-4 plan against the tree of commit 610feba (rows T1 to T5). T1 to
+T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``, which are the
+work of the next stage-4 issue ("Power-down, and the whole IP drawn with its abstracts").
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +165,43 @@ the schematic, in the clean-clone CI run of commit f9279f0. The others name thei
        path that gave the warning, so no figure does.
      - ``make probes`` (the ``opstart`` bench: ``warning_plain``, ``warning_nodeset``,
        ``largest_difference_v``).
+   * - T1
+     - Two more analog configurations, and ``bias_ref`` and ``lna_match`` extracted in every
+       bench, would take the clean-clone CI run from 1657 s to about 2000 s. XMOUT alone has
+       72 fingers, each an extracted device.
+     - high
+     - Next issue: the DC devices drawn with few wide fingers, one 60 ns two-tone at tt timed
+       on today's netlist and on the fully extracted one before the layout keys enter, and
+       each configuration's seconds printed. A record outside CI takes the longest read,
+       never a row.
+     - Not built yet. ``bias_ref`` and ``lna_match`` are listed in ``signoff/pending``. The
+       whole ``.ci/run`` time of this tree is in the README.
+   * - T2
+     - Once ``bias_ref`` is drawn, ``startup_dead`` patches ``ip/bias_ref.sp`` while
+       ``startup`` simulates the unchanged GDS, so the fault reads about 1.00 and is reported
+       not caught.
+     - high
+     - Next issue: the layout script takes its nets from the schematic and the fault gets
+       ``build = "make layout"``, and it must still read near 2.8e-5 at ss_cold.
+     - Not built yet. Until then ``startup`` simulates ``bias_ref`` on the schematic and
+       ``startup_dead`` is caught there.
+   * - T3
+     - In power-down, with XMOUT's gate at vdd, its leakage flows into the diode MB and M1
+       copies it 26 times. On the schematic at ff_hot this drew 14.2 uA with ``g`` at 0.17 V
+       after 2 ms, and 0.45 uA with ``ilna`` held at vss.
+     - high
+     - Next issue: the port ``en``, an NMOS that clamps ``ilna`` to vss, the start-up stack
+       cut, and a settled transient read with the mixer on its own supply (at most 1 uA at tt
+       and 5 uA at every corner).
+     - Not built yet. The IP has no power-down mode today.
+   * - T5
+     - A retune centred at tt moves every corner's resonance by the same fraction, and would
+       leave ss_cold near 11.6 dB of in-band gain and -13.8 dB of S11.
+     - medium
+     - Both tanks were retuned on the extracted core (``lna_coils`` in ``ip/coil.sp``, C_T and
+       R_Q in ``ip/lna_match.sp``). Centred on the midpoint of the ss_cold and ff resonances,
+       S11 at ss_cold read -13.50 dB, because the input's real part there is only 35 ohm.
+       The input now sits 2 % and the output 1 % above the midpoint, and R_Q is 10 % higher.
+       ``doc/failures.rst`` has both steps.
+     - The ``gain_aim`` and ``s11_aim`` rows at every corner, and ``make wide``
+       (``doc/wide_sweep.png``). The figures are in the README.
