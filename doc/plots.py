@@ -230,6 +230,38 @@ def plot_levels(code, reads, off, floor, path):
     return intercept
 
 
+# the trim code map at every corner
+
+def code_maps(spec):
+    maps = {}
+    for corner in CORNERS:
+        search = record(spec, "iip3", corner, "command.log")
+        held = record(spec, "iip3_held", corner, "command.log")
+        model = [printed_figure(search, f"model_code_{code:02d}_dbm") for code in range(16)]
+        best = (printed_figure(search, "best_code"), printed_figure(search, "best_dbm"))
+        kept = (printed_figure(held, "held_code"), printed_figure(held, "held_dbm"))
+        maps[corner] = (model, best, kept)
+    return maps
+
+
+def plot_code_maps(maps, path):
+    figure, axes = new_axes()
+    for corner, (model, best, kept) in maps.items():
+        colour = corner_colour(corner)
+        axes.plot(range(16), model, color=colour, linewidth=1, label=f"{corner}, model")
+        axes.plot([best[0]], [best[1]], "o", color=colour, markersize=5)
+        axes.plot([kept[0]], [kept[1]], "s", color=colour, markerfacecolor="none", markersize=7)
+    axes.plot([], [], "o", color="0.3", label="transistors, best code")
+    axes.plot([], [], "s", color="0.3", markerfacecolor="none", label="transistors, held code")
+    limit_line(axes, "iip3_best", "dBm")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("IIP3 (dBm)")
+    axes.set_xticks(range(0, 16, 3))
+    axes.set_title("model at every code, transistors at the best and the held code", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right", ncol=2)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots.py", description="Write the datasheet's plots.")
     parser.add_argument("run", type=Path, metavar="RUN",
@@ -245,6 +277,7 @@ def main(argv=None):
         sweeps = band_sweeps(spec)
         noise_figures = noise_sweeps(noise)
         levels = level_reads(spec)
+        maps = code_maps(spec)
 
         args.out.mkdir(parents=True, exist_ok=True)
         gain_corner = plot_band(sweeps, 1, "least", "gain", "gain, EMF to mixer gate (dB)",
@@ -255,6 +288,7 @@ def main(argv=None):
         print(f"noise figure: {', '.join(noise_corners)}")
         intercept = plot_levels(*levels, args.out / "two_tone.png")
         print(f"two-tone at tt: IIP3 {intercept:.2f} dBm")
+        plot_code_maps(maps, args.out / "code_map.png")
     except (PlotError, MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"plots.py: error: {error}", file=sys.stderr)
         return 1
