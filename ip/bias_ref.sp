@@ -1,4 +1,4 @@
-* bias_ref: constant-gm reference with start-up and LNA and DAC current outputs
+* bias_ref: constant-gm reference with start-up, LNA output and a DAC reference with its own temperature law
 .subckt bias_ref ilna idac vdd vss
 
 * NMOS pair, 1:4
@@ -22,8 +22,18 @@ XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMOUT ilna pbias vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72
 
 * DAC reference output
-* a copy of XMN1 for 10 uA
-XMDAC idac nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
+* Three copies of XMP6 feed diff and two copies of XMN3 draw from it, so XMDIFF carries
+* 3 Irise - 2 Iflat: 11 uA at tt, 0.12 to 0.28 of its 27 C value at -40 C and 1.6 to 1.9 at 85 C.
+* Each copy's drain sits near that of the device it copies, so the supply moves both terms alike.
+XMADD1 diff prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
+XMADD2 diff prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
+XMADD3 diff prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
+XMSUB1 diff nflat vss vss sg13_lv_nmos w=8u l=8u ng=1
+XMSUB2 diff nflat vss vss sg13_lv_nmos w=8u l=8u ng=1
+* W/L of 1/3 keeps diff between the two sides' saturation limits from 1 to 22 uA
+XMDIFF diff diff vss vss sg13_lv_nmos w=4u l=12u ng=1
+* 20 % wider than XMDIFF for the 11 uA of the constant-gm unit at tt
+XMDAC idac diff vss vss sg13_lv_nmos w=4.8u l=12u ng=1
 
 * start-up
 * XMSTART feeds nbias while sense is low. Once the core conducts, XMSENSE lifts
@@ -40,4 +50,40 @@ XMPD5 stack4 vdd stack5 vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMPD6 stack5 vdd stack6 vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMPD7 stack6 vdd stack7 vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMPD8 stack7 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+
+* rising reference
+* The core again, at four times its NMOS area and with W/L of 10 for the PMOS, because the
+* difference magnifies each reference's mismatch about threefold.
+XMN5 nrise nrise vss vss sg13_lv_nmos w=8u l=8u ng=1
+XMN6A prise nrise drise vss sg13_lv_nmos w=8u l=8u ng=1
+XMN6B prise nrise drise vss sg13_lv_nmos w=8u l=8u ng=1
+XMN6C prise nrise drise vss sg13_lv_nmos w=8u l=8u ng=1
+XMN6D prise nrise drise vss sg13_lv_nmos w=8u l=8u ng=1
+XR3 drise vss vss rppd w=1u l=50u
+XMP5 nrise prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
+XMP6 prise prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
+
+* flat reference
+* The rising reference with rsil in place of rppd. rsil's temperature coefficient of
+* 3100 ppm/K against rppd's 170 makes Iflat fall against Irise as T rises, while the identical
+* devices give both the same MOS process and supply terms.
+XMN3 nflat nflat vss vss sg13_lv_nmos w=8u l=8u ng=1
+XMN4A pflat nflat dflat vss sg13_lv_nmos w=8u l=8u ng=1
+XMN4B pflat nflat dflat vss sg13_lv_nmos w=8u l=8u ng=1
+XMN4C pflat nflat dflat vss sg13_lv_nmos w=8u l=8u ng=1
+XMN4D pflat nflat dflat vss sg13_lv_nmos w=8u l=8u ng=1
+* 13.3 kohm in ten folds. Its length sets the law: 1 um more adds about 0.02 to the -40 C share.
+XR2 dflat vss vss rsil w=0.5u l=96u b=9
+XMP3 nflat pflat vdd vdd sg13_lv_pmos w=40u l=4u ng=2
+XMP4 pflat pflat vdd vdd sg13_lv_pmos w=40u l=4u ng=2
+
+* start-up of both
+* XMSTART2 and XMSTART3 feed nrise and nflat until both references conduct and lift sense2
+* through XMSENSE2 and XMSENSE3 in series. XMPULL2, a weak copy of XMN1, holds sense2 low
+* until then, so these start once the core runs.
+XMSTART2 nrise sense2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMSTART3 nflat sense2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMSENSE2 sense3 prise vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMSENSE3 sense2 pflat sense3 vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMPULL2 sense2 nbias vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 .ends bias_ref
