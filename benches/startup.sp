@@ -1,4 +1,4 @@
-* startup: bias reference power-up on 100 ns and 1 ms supply ramps
+* startup: bias reference power-up on 100 ns and 1 ms supply ramps, LNA and DAC outputs
 .include ../ip/bias_ref.sp
 .include ../ip/active_core.sp
 
@@ -7,9 +7,10 @@
 Vramp ramp 0 dc 1 pwl(0 0 100n 1)
 Esup vdd 0 ramp 0 {vdd}
 
-* reference, current sensed on the way to MB
-XREF ilna_ref idac vdd 0 bias_ref
+* reference, currents sensed on the way to MB and the DAC
+XREF ilna_ref idac_ref vdd 0 bias_ref
 Vsense ilna_ref ilna 0
+Vsensedac idac_ref idac 0
 
 * the drawn core as in the IP, source to ground, DAC at the reset code 1_1000 through 1 kohm
 XCORE g 0 out ilna idac t0 t1 t2 t3 lin_en vdd 0 active_core
@@ -27,17 +28,19 @@ Ren vdd lin_en 1k
 
 .control
 set num_threads=1
-save vsense#branch
+save vsense#branch vsensedac#branch
 
 * on-state reference
 op
 let ion = i(vsense)
+let idacon = -i(vsensedac)
 
 * 100 ns ramp, 20 us settle
 tran 10n 20.1u 0 50n uic
 let npt = length(time)
 let tend = time[npt - 1]
 let ifast = i(vsense)[npt - 1]
+let idacfast = -i(vsensedac)[npt - 1]
 
 * 1 ms ramp, 20 us settle
 alter @vramp[pwl] = [ 0 0 1m 1 ]
@@ -45,6 +48,7 @@ tran 1u 1.02m 0 2u uic
 let npt = length(time)
 let tend_slow = time[npt - 1]
 let islow = i(vsense)[npt - 1]
+let idacslow = -i(vsensedac)[npt - 1]
 
 * zero-current state at full supply
 * The reference's own current when held there, as a share of the on state. A 1 ms ramp
@@ -67,6 +71,19 @@ if op1.ion > 1e-6
   if tran2.tend_slow > 1.0199e-3
     let slow_ratio = tran2.islow / op1.ion
     echo "slow_ratio = $&slow_ratio"
+  end
+end
+
+* The DAC reference has a start-up of its own, so its current is read after both ramps too,
+* sinking into the reference.
+if op1.idacon > 1e-6
+  if tran1.tend > 20.09e-6
+    let dac_fast_ratio = tran1.idacfast / op1.idacon
+    echo "dac_fast_ratio = $&dac_fast_ratio"
+  end
+  if tran2.tend_slow > 1.0199e-3
+    let dac_slow_ratio = tran2.idacslow / op1.idacon
+    echo "dac_slow_ratio = $&dac_slow_ratio"
   end
 end
 .endc
