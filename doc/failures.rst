@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each failure met while designing, with its cause and its fix. Every figure here is from the
 schematic. Where an entry names no other run, its figures come from ``signoff sim`` of the
@@ -195,3 +195,34 @@ Centred output tank cost IIP3
    instead recovers under 0.5 dB: C_T 1.90 pF with R_Q 146 ohm read 6.66 dBm, with 12.02 dB
    at ss_cold. The centred tank stays, because the gain aim at ss_cold needs it and the
    intercept still meets its row with 10 dB to spare.
+
+DAC law from a degenerated copy of the core
+   The first DAC reference with its own law took a flat current from one NMOS on ``nbias``
+   with rsil in its source, and subtracted it from copies of the core's current. That current
+   follows the core's overdrive, the square root of its current, so the process and the supply
+   enter the two terms differently. In a sizing deck with the outputs held, a law of 0.2 at
+   -40 C and tt became below zero at ss_cold and 0.36 at ff_cold, the opposite of what each
+   corner's held code needs. The flat current now comes from a whole copy of the core with rsil
+   in place of rppd. The sizing deck's runs were not kept.
+
+DAC law subtracted at the DAC's input
+   Three copies of XMN1 sank from ``idac`` and two PMOS copies of the flat reference fed it.
+   The NMOS drains follow the supply there while XMN1's does not, so the law at -40 C moved
+   from 0.23 at 1.08 V to 0.39 at 1.32 V at ss_cold (0.13 to 0.27 at ff_cold), and ff_cold read
+   0.27 against the 0.23 its held code allows. The terms now meet at the NMOS diode XMDIFF,
+   each copy with its drain near that of the device it copies, and a mirror of XMDIFF feeds
+   ``idac``. The law then moves by 0.05 over the same supply range at ss_cold. The sizing deck's
+   runs were not kept.
+
+Mismatch of the DAC law
+   With the rising term taken from the core itself, the law at -40 C spread by 0.078 (one
+   sigma, 20 seeds) at ss_cold and 0.091 at ff_cold, and the 0.5 um PMOS mirrors of the core
+   and the flat reference gave 0.044 each. The law takes its rising term from a reference of
+   its own, whose NMOS have four times the core's area and whose PMOS are 40/4 um. The spread
+   is now 0.022 and 0.028 (sizing deck, runs not kept).
+
+Subtracting mirror out of saturation
+   With XMDIFF at 4/4 um, ``diff`` sat at 0.26 V at ff_cold, where the difference is 1.4 uA,
+   and left XMSUB1 67 mV of V_DS margin. At 2/8 um the top of the range failed instead, with
+   XMADD1 at 16 mV at ss_hot. At 4/12 um the tightest margins are 100 mV (XMSUB1, ff_cold) and
+   116 mV (XMADD1, ss_hot), in runs of ``dac_law`` that were not kept.
