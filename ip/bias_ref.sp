@@ -25,6 +25,8 @@ XMOUT ilna pbias vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72
 * Three copies of XMP6 feed diff and two copies of XMN3 draw from it, so XMDIFF carries
 * 3 Irise - 2 Iflat: 11 uA at tt, 0.12 to 0.28 of its 27 C value at -40 C and 1.6 to 1.9 at 85 C.
 * Each copy's drain sits near that of the device it copies, so the supply moves both terms alike.
+* The kit's resistor corners move rsil against rppd, and the difference magnifies that ratio,
+* so the law at -40 C reads 0.09 with ss MOS on bcs resistors and 0.32 with ff MOS on wcs.
 XMADD1 diff prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
 XMADD2 diff prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
 XMADD3 diff prise vdd vdd sg13_lv_pmos w=40u l=4u ng=2
