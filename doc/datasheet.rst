@@ -42,7 +42,8 @@ temperature.
        resistor RB, the npn pair (QA of two unit emitters, replica QB), the trim DAC
      - extracted from its layout (capacitance)
    * - ``bias_ref``
-     - constant-gm beta multiplier with start-up, and the ``ilna`` and ``idac`` mirrors
+     - constant-gm beta multiplier with start-up, the ``ilna`` mirror, and the DAC's reference
+       with its own temperature law and start-up
      - schematic
    * - ``lna_match``
      - input DC block C_IN, tank capacitor C_T, de-Q resistor R_Q, output coupling C_O, supply

@@ -225,4 +225,17 @@ Subtracting mirror out of saturation
    With XMDIFF at 4/4 um, ``diff`` sat at 0.26 V at ff_cold, where the difference is 1.4 uA,
    and left XMSUB1 67 mV of V_DS margin. At 2/8 um the top of the range failed instead, with
    XMADD1 at 16 mV at ss_hot. At 4/12 um the tightest margins are 100 mV (XMSUB1, ff_cold) and
-   116 mV (XMADD1, ss_hot), in runs of ``dac_law`` that were not kept.
+   116 mV (XMADD1, ss_hot) in ``dac_law`` on commit e1e4e0b. At the ss_bcs_hot crossing XMADD1
+   keeps 45 mV.
+
+Held code too far from the cold optimum (kept: the rising and flat references)
+   The law of three rising references less two flat ones reads 0.28 of its 27 C value at
+   ss_cold, 0.12 at ff_cold, 1.62 at ss_hot and 1.94 at ff_hot (``dac_law`` on commit e1e4e0b,
+   schematic ``bias_ref`` with the extracted core). The held code then lands on the best code
+   or near it at every corner, and ``iip3_held`` on the same commit reads 6.14 dBm at ss_cold (held 8, best 6),
+   5.56 dBm at ff_cold (held 9, the best code), 0.76 dBm at ss_hot (held 8, best 7) and
+   2.06 dBm at ff_hot (held 9, best 6). The hot corners stay below the 4 dBm aim, because
+   their best codes read only 0.77 and 2.12 dBm. With the constant-gm unit the held code read
+   1.39 dBm at ss_cold and 0.60 dBm at ff_cold (CI run of 6add9a8, before the tanks moved). The law rests on the ratio of rsil to rppd, which the
+   kit's resistor corners move by 4 to 5 %, and the difference magnifies that about threefold.
+   At the crossings the law at -40 C reads 0.09 (ss_bcs_cold) and 0.32 (ff_wcs_cold).

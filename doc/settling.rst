@@ -307,6 +307,11 @@ Every best code now lies in 2 to 11. The cold corners still sit low, and ss_cold
 sharp enough that a step of one code costs 1.4 to 3.5 dB there. The held codes are 9 (tt),
 7 (ss) and 9 (ff), from the ``ss_trim`` and ``ff_trim`` maps.
 
+The DAC's reference has since been given a temperature law of its own (``bias_ref``), which
+takes the DAC unit to 0.12 to 0.28 of its 27 C value at -40 C and 1.6 to 1.9 at 85 C. The
+best codes now lie in 6 to 10 and each held code is within three codes of its corner's best.
+The README has the figures.
+
 Picking the code
 ----------------
 

@@ -32,7 +32,7 @@ core, and read on transistors. The datasheet is `doc/datasheet.rst`.
 | `lna_core` | `ip/lna_core.sp` | M1 (130 um, L 0.13 um), cascode M2, gate-source MIM, bias replica MB and the 3 kohm rppd gate resistor RB |
 | `npn_pair` | `ip/npn_pair.sp` | QA (two unit emitters, each with its own rsil R_u), replica QB, RBB and 2 RBB in QB's collector-base link, coupling and filter MIMs |
 | `trim_dac` | `ip/trim_dac.sp`, written by `ip/trim_dac.py` | PMOS unit sources of 2.5 uA in 1-2-4-8 segments, a half-unit offset sink, CMOS switch drivers, `lin_en` |
-| `bias_ref` | `ip/bias_ref.sp` | constant-gm beta multiplier without an amplifier, start-up, the `ilna` and `idac` mirrors |
+| `bias_ref` | `ip/bias_ref.sp` | constant-gm beta multiplier without an amplifier, start-up, the `ilna` mirror, and the DAC's reference with its own temperature law and start-up |
 | `lna_match` | `ip/lna_match.sp` | C_IN, tank C_T, de-Q resistor R_Q, C_O, supply and cascode-gate bypass |
 | `coil` | `ip/coil.sp` | L with series R for Q = 10 at 2.44 GHz (Lg, Ls, Ld are off the core) |
 | `arete_lna` | `ip/arete_lna.sp` | the IP, with the coils and the estimated loads of the wires to them |
@@ -148,11 +148,27 @@ changes from code 8 up, where each code reads like the clean code one below it. 
 `doc/model_map.rst` and `doc/model_map.png`.
 
 No best code sits on an end of the range. The cold corners need far less DAC current than
-the others (3 uA at ss_cold against 23 uA at tt), and the reference's temperature
-coefficient cannot follow that, so the range was shifted by a half-unit offset sink instead
-(`doc/settling.rst`, section on the trim range). The held code is chosen at 27 C and 1.2 V of
-the process corner and then held, and ss_cold's sharp peak makes it the corner that loses
-most by that.
+the others (3 uA at ss_cold against 23 uA at tt). A half-unit offset sink first shifted the
+range (`doc/settling.rst`, section on the trim range), and the DAC's reference now has a
+temperature law of its own, so that a code chosen at 27 C and 1.2 V still lands near the best
+code at -40 and 85 C. The reference is three copies of a constant-gm core on rppd less two
+copies of the same core on rsil, whose higher temperature coefficient makes the difference
+rise steeply with temperature. The table below comes from `signoff sim` of `dac_law`
+(`design/dacref.toml`), `iip3` and `iip3_held` at each corner on commit e1e4e0b, with the
+extracted core and `bias_ref` on the schematic. The law is the DAC reference's current at the
+corner over its current at 27 C and 1.2 V of the same process.
+
+| corner | law | best code, IIP3 | held code, IIP3 |
+|---|---|---|---|
+| tt | 1 | 10, 5.91 dBm | 10, 5.91 dBm |
+| ss_cold | 0.28 | 6, 10.28 dBm | 8, 6.14 dBm |
+| ss_hot | 1.62 | 7, 0.77 dBm | 8, 0.76 dBm |
+| ff_cold | 0.12 | 9, 5.56 dBm | 9, 5.56 dBm |
+| ff_hot | 1.94 | 6, 2.12 dBm | 9, 2.06 dBm |
+
+The stretch row `held_aim` (at least 4 dBm at every corner) is met at tt and the cold
+corners. At the hot corners even the best code reads below 4 dBm, so no law of the DAC's
+current can meet it there.
 
 At tt and code 10 the IIP3 reads 7.04 dBm with -35 dBm tones and 6.90 dBm with -25 dBm tones,
 an IM3 slope of 3.03 dB/dB. The IM3 with -60 dBm tones, which bounds the numerical floor, lies
