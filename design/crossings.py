@@ -6,12 +6,13 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-LIMITS = Path("signoff/arete_linear.limits.toml")
+# the locked rows, and the stretch rows that the configuration adds
+SPECS = (Path("signoff/arete_linear.limits.toml"), Path("signoff/arete_linear.toml"))
 
 
 def limits():
     import tomllib
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    rows = [row for path in SPECS for row in tomllib.loads(path.read_text()).get("spec", [])]
     return {row["name"]: row for row in rows}
 
 
@@ -45,7 +46,8 @@ def main(paths):
     lines, figures = [], set()
     for name, by_place in found.items():
         row = rows[name]
-        # function_tt reads the same figure as function
+        # function_tt reads the same figure as function, and the stretch rows gain_aim and
+        # s11_aim the same as gain and s11
         if row["figure"] in figures:
             continue
         figures.add(row["figure"])
