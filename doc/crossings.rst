@@ -18,10 +18,18 @@ The benches are ``startup`` (``bias_ref``), ``dac`` (``trim_dac`` into the npn p
 IP). Every one simulates the extracted active core. Each cell below is the worst figure of the
 row over trim codes 0 and 15 and over the seeds.
 
-The table is the output of ``make crossings`` (``design/crossings.py``), run on the working
-tree that became commit 016c599, on 2026-12-24. Every row is met at every crossing, so no
-block needed mending and no crossing was added to the CI corners. The least margin is the gain
-at ``ss_cold`` (10.93 dB against 10 dB), a CI corner already.
+The table is the output of ``make crossings`` (``design/crossings.py``), run on commit
+e1e4e0b, on 2026-12-24, with the DAC's reference on its own temperature law and the recentred
+tanks. Every row is met at every crossing, so no block needed mending and no crossing was
+added to the CI corners. The least margin is the gain at ``ss_cold`` (12.35 dB against
+10 dB), a CI corner already. The stretch row ``s11_aim`` (at most -14 dB) is missed at
+``ss_bcs_cold`` and ``ss_bcs_hot``.
+
+The DAC's law rests on the ratio of rsil to rppd, which the crossings move against each
+other. ``dac_law`` (``design/dacref.toml``, same commit) reads the law at -40 C as 0.09 at
+``ss_bcs_cold`` and 0.32 at ``ff_wcs_cold``, against 0.28 at ``ss_cold`` and 0.12 at
+``ff_cold``, and 1.80 and 1.73 at the hot crossings. Its tightest V_DS margin is 45 mV, at
+XMADD1 at ``ss_bcs_hot``.
 
 .. list-table::
    :header-rows: 1
@@ -36,52 +44,52 @@ at ``ss_cold`` (10.93 dB against 10 dB), a CI corner already.
      - ss_bcs_hot
    * - gain
      - >= 10 dB
-     - 10.93
-     - 13.4
-     - 12.46
-     - 13.14
-     - 12.33
-     - 12.51
+     - 12.35
+     - 13.52
+     - 13.86
+     - 14.52
+     - 12.37
+     - 12.6
    * - noise_figure
      - <= 4.5 dB
-     - 1.644
-     - 2.127
-     - 1.497
-     - 2.072
-     - 1.564
-     - 2.253
+     - 1.535
+     - 2.009
+     - 1.394
+     - 1.938
+     - 1.476
+     - 2.138
    * - s11
      - <= -7 dB
-     - -12.39
-     - -22.18
-     - -13.98
-     - -15.37
-     - -18.75
-     - -18.97
+     - -14.3
+     - -14.96
+     - -17.27
+     - -20.06
+     - -13.75
+     - -13.63
    * - k_factor
      - >= 1
-     - 42.59
-     - 23.52
-     - 32.32
-     - 23.82
-     - 38.74
-     - 28.52
+     - 39.25
+     - 21.45
+     - 29.96
+     - 21.76
+     - 35.13
+     - 25.04
    * - delta
      - <= 1
      - 0.9753
      - 0.9693
      - 0.975
-     - 0.9742
+     - 0.9743
      - 0.9706
      - 0.9695
    * - dac_monotonic
      - >= 0.1 LSB
-     - 0.3289
-     - 0.4032
-     - 0.3204
-     - 0.3894
-     - 0.3453
-     - 0.4198
+     - 0.2975
+     - 0.4206
+     - 0.2798
+     - 0.4059
+     - 0.2717
+     - 0.4372
    * - startup_fast
      - >= 0.95
      - 1
@@ -100,9 +108,9 @@ at ``ss_cold`` (10.93 dB against 10 dB), a CI corner already.
      - 1
    * - function_tt
      - >= 10 dB
-     - 11.45
-     - 13.62
-     - 12.96
-     - 13.58
-     - 12.63
-     - 12.77
+     - 12.55
+     - 13.92
+     - 14.25
+     - 14.86
+     - 12.68
+     - 13.02
