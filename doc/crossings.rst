@@ -29,7 +29,9 @@ The DAC's law rests on the ratio of rsil to rppd, which the crossings move again
 other. ``dac_law`` (``design/dacref.toml``, same commit) reads the law at -40 C as 0.09 at
 ``ss_bcs_cold`` and 0.32 at ``ff_wcs_cold``, against 0.28 at ``ss_cold`` and 0.12 at
 ``ff_cold``, and 1.80 and 1.73 at the hot crossings. Its tightest V_DS margin is 45 mV, at
-XMADD1 at ``ss_bcs_hot``.
+XMADD1 at ``ss_bcs_hot``. ``iip3_held`` at the two cold crossings (same commit, outside
+``make crossings``) reads 1.24 dBm at ``ss_bcs_cold`` (code 11) and 3.22 dBm at
+``ff_wcs_cold`` (code 9), which meets its row but not the stretch row ``held_aim``.
 
 .. list-table::
    :header-rows: 1

@@ -219,7 +219,8 @@ Mismatch of the DAC law
    sigma, 20 seeds) at ss_cold and 0.091 at ff_cold, and the 0.5 um PMOS mirrors of the core
    and the flat reference gave 0.044 each. The law takes its rising term from a reference of
    its own, whose NMOS have four times the core's area and whose PMOS are 40/4 um. The spread
-   is now 0.022 and 0.028 (sizing deck, runs not kept).
+   is now 0.022 and 0.027 (``dac_law`` with 20 seeds on commit e1e4e0b, where one ff_cold seed
+   leaves 51 mV of V_DS margin).
 
 Subtracting mirror out of saturation
    With XMDIFF at 4/4 um, ``diff`` sat at 0.26 V at ff_cold, where the difference is 1.4 uA,
@@ -232,10 +233,14 @@ Held code too far from the cold optimum (kept: the rising and flat references)
    The law of three rising references less two flat ones reads 0.28 of its 27 C value at
    ss_cold, 0.12 at ff_cold, 1.62 at ss_hot and 1.94 at ff_hot (``dac_law`` on commit e1e4e0b,
    schematic ``bias_ref`` with the extracted core). The held code then lands on the best code
-   or near it at every corner, and ``iip3_held`` on the same commit reads 6.14 dBm at ss_cold (held 8, best 6),
-   5.56 dBm at ff_cold (held 9, the best code), 0.76 dBm at ss_hot (held 8, best 7) and
-   2.06 dBm at ff_hot (held 9, best 6). The hot corners stay below the 4 dBm aim, because
-   their best codes read only 0.77 and 2.12 dBm. With the constant-gm unit the held code read
-   1.39 dBm at ss_cold and 0.60 dBm at ff_cold (CI run of 6add9a8, before the tanks moved). The law rests on the ratio of rsil to rppd, which the
-   kit's resistor corners move by 4 to 5 %, and the difference magnifies that about threefold.
-   At the crossings the law at -40 C reads 0.09 (ss_bcs_cold) and 0.32 (ff_wcs_cold).
+   or near it at every corner. ``iip3_held`` on the same commit reads 6.14 dBm at ss_cold
+   (held 8, best 6), 5.56 dBm at ff_cold (held 9, the best code), 0.76 dBm at ss_hot (held 8,
+   best 7) and 2.06 dBm at ff_hot (held 9, best 6). The hot corners stay below the 4 dBm aim,
+   because their best codes read only 0.77 and 2.12 dBm. With the constant-gm unit the held
+   code read 1.39 dBm at ss_cold and 0.60 dBm at ff_cold (CI run of 6add9a8, before the tanks
+   moved). The law rests on the ratio of rsil to rppd, which the kit's resistor corners move
+   by 4 to 5 %, and the difference magnifies that about threefold. At the crossings the law at
+   -40 C reads 0.09 (ss_bcs_cold) and 0.32 (ff_wcs_cold), and the held code reads 1.24 dBm
+   (code 11) and 3.22 dBm (code 9) there, which meets ``iip3_held`` but not the aim. A law
+   that follows the resistor corners less would need a pair of resistors whose ratio the kit
+   holds tighter, and none was tried.
