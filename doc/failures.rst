@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each failure met while designing, with its cause and its fix. Every figure here is from the
 schematic. Where an entry names no other run, its figures come from ``signoff sim`` of the
@@ -195,3 +195,52 @@ Centred output tank cost IIP3
    instead recovers under 0.5 dB: C_T 1.90 pF with R_Q 146 ohm read 6.66 dBm, with 12.02 dB
    at ss_cold. The centred tank stays, because the gain aim at ss_cold needs it and the
    intercept still meets its row with 10 dB to spare.
+
+DAC law from a degenerated copy of the core
+   The first DAC reference with its own law took a flat current from one NMOS on ``nbias``
+   with rsil in its source, and subtracted it from copies of the core's current. That current
+   follows the core's overdrive, the square root of its current, so the process and the supply
+   enter the two terms differently. In a sizing deck with the outputs held, a law of 0.2 at
+   -40 C and tt became below zero at ss_cold and 0.36 at ff_cold, the opposite of what each
+   corner's held code needs. The flat current now comes from a whole copy of the core with rsil
+   in place of rppd. The sizing deck's runs were not kept.
+
+DAC law subtracted at the DAC's input
+   Three copies of XMN1 sank from ``idac`` and two PMOS copies of the flat reference fed it.
+   The NMOS drains follow the supply there while XMN1's does not, so the law at -40 C moved
+   from 0.23 at 1.08 V to 0.39 at 1.32 V at ss_cold (0.13 to 0.27 at ff_cold), and ff_cold read
+   0.27 against the 0.23 its held code allows. The terms now meet at the NMOS diode XMDIFF,
+   each copy with its drain near that of the device it copies, and a mirror of XMDIFF feeds
+   ``idac``. The law then moves by 0.05 over the same supply range at ss_cold. The sizing deck's
+   runs were not kept.
+
+Mismatch of the DAC law
+   With the rising term taken from the core itself, the law at -40 C spread by 0.078 (one
+   sigma, 20 seeds) at ss_cold and 0.091 at ff_cold, and the 0.5 um PMOS mirrors of the core
+   and the flat reference gave 0.044 each. The law takes its rising term from a reference of
+   its own, whose NMOS have four times the core's area and whose PMOS are 40/4 um. The spread
+   is now 0.022 and 0.027 (``dac_law`` with 20 seeds on commit e1e4e0b, where one ff_cold seed
+   leaves 51 mV of V_DS margin).
+
+Subtracting mirror out of saturation
+   With XMDIFF at 4/4 um, ``diff`` sat at 0.26 V at ff_cold, where the difference is 1.4 uA,
+   and left XMSUB1 67 mV of V_DS margin. At 2/8 um the top of the range failed instead, with
+   XMADD1 at 16 mV at ss_hot. At 4/12 um the tightest margins are 100 mV (XMSUB1, ff_cold) and
+   116 mV (XMADD1, ss_hot) in ``dac_law`` on commit e1e4e0b. At the ss_bcs_hot crossing XMADD1
+   keeps 45 mV.
+
+Held code too far from the cold optimum (kept: the rising and flat references)
+   The law of three rising references less two flat ones reads 0.28 of its 27 C value at
+   ss_cold, 0.12 at ff_cold, 1.62 at ss_hot and 1.94 at ff_hot (``dac_law`` on commit e1e4e0b,
+   schematic ``bias_ref`` with the extracted core). The held code then lands on the best code
+   or near it at every corner. ``iip3_held`` on the same commit reads 6.14 dBm at ss_cold
+   (held 8, best 6), 5.56 dBm at ff_cold (held 9, the best code), 0.76 dBm at ss_hot (held 8,
+   best 7) and 2.06 dBm at ff_hot (held 9, best 6). The hot corners stay below the 4 dBm aim,
+   because their best codes read only 0.77 and 2.12 dBm. With the constant-gm unit the held
+   code read 1.39 dBm at ss_cold and 0.60 dBm at ff_cold (CI run of 6add9a8, before the tanks
+   moved). The law rests on the ratio of rsil to rppd, which the kit's resistor corners move
+   by 4 to 5 %, and the difference magnifies that about threefold. At the crossings the law at
+   -40 C reads 0.09 (ss_bcs_cold) and 0.32 (ff_wcs_cold), and the held code reads 1.24 dBm
+   (code 11) and 3.22 dBm (code 9) there, which meets ``iip3_held`` but not the aim. A law
+   that follows the resistor corners less would need a pair of resistors whose ratio the kit
+   holds tighter, and none was tried.
