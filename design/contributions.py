@@ -17,7 +17,7 @@ import settling  # noqa: E402
 import trim_search  # noqa: E402
 from two_tone import CODES, LEVEL_DBM, MODEL_RECORD_NS, Model  # noqa: E402
 
-WORKERS = 2
+WORKERS = 1
 SECOND = ("20", "11", "02")
 
 # QB shares QA's parameters at half scale in model/arete_lna.sp; the copy used here gives it its own
