@@ -10,10 +10,11 @@ XREF ilna_ref idac vdd 0 bias_ref
 Vilna ilna_ref 0 0.74
 
 * The core's ilna is grounded, so M1 and MB are off and the current into out through the
-* cascode M2 is QA's collector current alone. s returns through Ls and its loss.
-XCORE g s out ilna idac t0 t1 t2 t3 lin_en vdd 0 active_core
+* cascode M2 is QA's collector current alone. s and the tap return through Ls and its loss.
+XCORE g s tap out ilna idac t0 t1 t2 t3 lin_en vdd 0 active_core
 Vm1off ilna 0 0
-XLS s 0 coil l=0.39n
+XLS s tap coil l=0.156n
+XLSA tap 0 coil l=0.234n
 Vout out 0 {vdd}
 
 * trim pins, each driven through 1 kohm

@@ -127,7 +127,8 @@ def deck(head, netlist, base, npns):
         "Vout sout 0 dc {vdd} ac 0",
         "Vgate sg 0 dc 0.7 ac 0",
         "Vs ss 0 dc 0 ac 0",
-        "XSWEEP sg ss sout silna sidac st0 st1 st2 st3 slin vdd 0 active_core",
+        # the npn pair's tap is held with s, so QA's polynomials are in v_be about the same point
+        "XSWEEP sg ss ss sout silna sidac st0 st1 st2 st3 slin vdd 0 active_core",
         "XSWREF silna sidac vdd 0 bias_ref",
         "Vslin slin 0 {vdd}",
         # casc and QA's base are held through 1 mohm, or released at 1 Tohm, and through

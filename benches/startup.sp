@@ -11,8 +11,8 @@ Esup vdd 0 ramp 0 {vdd}
 XREF ilna_ref idac vdd 0 bias_ref
 Vsense ilna_ref ilna 0
 
-* the drawn core as in the IP, source to ground, DAC at the reset code 1_1000 through 1 kohm
-XCORE g 0 out ilna idac t0 t1 t2 t3 lin_en vdd 0 active_core
+* the drawn core as in the IP, source and tap to ground, DAC at the reset code 1_1000 through 1 kohm
+XCORE g 0 0 out ilna idac t0 t1 t2 t3 lin_en vdd 0 active_core
 * the output tank's DC path, 7 ohm
 XLOAD out vdd 0 rsil w=10u l=10u
 Rt0 0 t0 1k

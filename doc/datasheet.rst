@@ -17,9 +17,9 @@ Design
 
                         lna_match                       active_core (drawn)
     rfin --C_IN-- gin --[Lg]-- g ----------------------- M1 gate        M1 drain = casc -- M2 (gate at vdd) -- out
-                               |                         M1 source = s --[Ls]-- vss                             |
+                               |                         s --[0.4 Ls]-- tap --[0.6 Ls]-- vss                    |
                                +--C_C-- QA base          QA collector = casc                vdd --[Ld]-- out, C_T and R_Q on out
-                                        QA emitters --R_u-- s                               out --C_O-- rfout --> mixer gate
+                                        QA emitters --R_u-- tap                             out --C_O-- rfout --> mixer gate
     bias_ref --ilna--> MB (M1 replica, 1:26) --RB--> g
     bias_ref --idac--> trim_dac (t3..t0, lin_en) --ibias--> QB (QA replica, 1:2) --RBB--> QA base
     trim_reg (clk, rst_n, we, d) --> t3..t0, lin_en

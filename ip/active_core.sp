@@ -3,8 +3,8 @@
 .include npn_pair.sp
 .include trim_dac.sp
 
-.subckt active_core g s out ilna idac t0 t1 t2 t3 lin_en vdd vss
+.subckt active_core g s tap out ilna idac t0 t1 t2 t3 lin_en vdd vss
 XCORE g s casc out ilna vdd vss lna_core
-XPAIR g s casc ibias vss npn_pair
+XPAIR g tap casc ibias vss npn_pair
 XDAC idac t0 t1 t2 t3 lin_en ibias vdd vss trim_dac
 .ends active_core

@@ -2,8 +2,8 @@
 .subckt arete_lna rfin rfout t0 t1 t2 t3 lin_en vdd vss
 
 XMATCH rfin gin out rfout vdd vss lna_match
-XCORE g s out ilna idac t0 t1 t2 t3 lin_en vdd vss active_core
+XCORE g s tap out ilna idac t0 t1 t2 t3 lin_en vdd vss active_core
 XREF ilna idac vdd vss bias_ref
 
-XCOILS gin g s out vdd vss lna_coils
+XCOILS gin g s tap out vdd vss lna_coils
 .ends arete_lna

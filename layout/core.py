@@ -729,16 +729,24 @@ def draw_s(pins):
     source, slots = pins["m1.source"], pins["slots.a"]
     rect(METAL3, slots[0], S_BUS[1] - 0.1, slots[-1] + SLOT_WIDTH, source.y1)
     cuts(2, slots[0], source.y0, slots[-1] + SLOT_WIDTH, source.y1)
-    bus = vias(3, 4, slots[0], S_BUS[0], pins["XQB.resistor"][0].x1 + 0.5, S_BUS[1])
-
-    for name in ("XQA1", "XQA2", "XQB"):
-        pad = pins[f"{name}.resistor"][0]
-        vias(1, 3, pad.x0, S_BUS[1] - 0.5, pad.x1, pad.y1)
+    bus = vias(3, 4, slots[0], S_BUS[0], slots[-1] + SLOT_WIDTH, S_BUS[1])
+    if bus.x1 + 1.0 > pins["XQA1.resistor"][0].x0 - 0.5:
+        raise ValueError("the s bus runs into the tap's bus under the npn pair")
 
     plate = pins["XCEX"].box(METAL5)
     rect(METAL5, plate.x0, plate.y1 - 0.1, plate.x1, S_BUS[1])
     cuts(4, max(plate.x0, bus.x0), S_BUS[0], min(plate.x1, bus.x1), S_BUS[1])
     label(4, "s", (slots[0] + slots[-1]) / 2, bus.cy)
+
+
+def draw_tap(pins):
+    # QA's and QB's emitter resistors return to the tap on Ls through a bus of their own, in line
+    # with s's and 1 um or more from its end.
+    pads = [pins[f"{name}.resistor"][0] for name in ("XQA1", "XQA2", "XQB")]
+    bus = vias(3, 4, pads[0].x0 - 0.5, S_BUS[0], pads[-1].x1 + 0.5, S_BUS[1])
+    for pad in pads:
+        vias(1, 3, pad.x0, S_BUS[1] - 0.5, pad.x1, pad.y1)
+    label(4, "tap", bus.cx, bus.cy)
 
 
 def draw_casc(pins):
@@ -1069,6 +1077,7 @@ def main():
     place_dac(pins, snap(pins["XCF.landing"].x1 + 0.8), snap(NPN_Y + 1.7 - 0.5 + 4.6))
 
     draw_s(pins)
+    draw_tap(pins)
     draw_casc(pins)
     draw_out(pins)
     draw_g(pins)

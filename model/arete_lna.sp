@@ -5,7 +5,7 @@
 XMATCH rfin gin out rfout vdd vss lna_match
 
 * coils and wire loads
-XCOILS gin g s out vdd vss lna_coils
+XCOILS gin g s tap out vdd vss lna_coils
 
 * M1 in its gate-source and drain-source voltages
 .model m1_poly transconductor v0={m1_v0} w0={m1_w0} eta={m1_eta} cm={m1_cm} g00={m1_g00}
@@ -29,21 +29,22 @@ NM1 casc g s vss m1_poly
 + qs03={m2_qs03}
 NM2 out vdd casc vss m2_poly
 
-* QA in its base-emitter voltage, and its base current
+* QA in its base-emitter voltage, and its base current. The sweeps hold the tap with s, so the
+* pair's junction capacitances to s sit on the tap here.
 .model qa_poly transconductor v0={qa_v0} g00={qa_g00} g10={qa_g10} g20={qa_g20} g30={qa_g30}
 + g40={qa_g40} g50={qa_g50}
 .model qa_base transconductor v0={qa_v0} g00={ib_g00} g10={ib_g10} g20={ib_g20} g30={ib_g30} g40={ib_g40}
 + g50={ib_g50}
-NQA casc base s s qa_poly
-NQAB base base s s qa_base
+NQA casc base tap tap qa_poly
+NQAB base base tap tap qa_base
 
 * QB, one of QA's two units
 .model qb_poly transconductor v0={qa_v0} g00={qa_g00/2} g10={qa_g10/2} g20={qa_g20/2}
 + g30={qa_g30/2} g40={qa_g40/2} g50={qa_g50/2}
 .model qb_base transconductor v0={qa_v0} g00={ib_g00/2} g10={ib_g10/2} g20={ib_g20/2} g30={ib_g30/2}
 + g40={ib_g40/2} g50={ib_g50/2}
-NQB ibias baseb s s qb_poly
-NQBB baseb baseb s s qb_base
+NQB ibias baseb tap tap qb_poly
+NQBB baseb baseb tap tap qb_base
 
 * gate bias from MB through RB, the pair's from the DAC through RBB and 2 RBB
 VILNA mb vss {vilna}
@@ -58,8 +59,8 @@ C_G_S g s {c_g_s}
 C_G_CASC g casc {c_g_casc}
 C_G_BASE g base {c_g_base}
 C_S_CASC s casc {c_s_casc}
-C_S_BASE s base {c_s_base}
-C_S_BASEB s baseb {c_s_baseb}
+C_S_BASE tap base {c_s_base}
+C_S_BASEB tap baseb {c_s_baseb}
 C_CASC_OUT casc out {c_casc_out}
 C_CASC_BASE casc base {c_casc_base}
 C_BASE_BASEB base baseb {c_base_baseb}

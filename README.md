@@ -19,9 +19,9 @@ core, and read on transistors. The datasheet is `doc/datasheet.rst`.
 ```
                      lna_match                      active_core (drawn)
  rfin --C_IN-- gin --[Lg]-- g ---------------------- M1 gate        M1 drain = casc -- M2 (gate at vdd) -- out
-                            |                        M1 source = s --[Ls]-- vss                             |
+                            |                        s --[0.4 Ls]-- tap --[0.6 Ls]-- vss                    |
                             +--C_C-- QA base         QA collector = casc                 vdd --[Ld]-- out, C_T and R_Q on out
-                                     QA emitters --R_u-- s                               out --C_O-- rfout --> mixer gate
+                                     QA emitters --R_u-- tap                             out --C_O-- rfout --> mixer gate
  bias_ref --ilna--> MB (M1 replica, 1:26) --RB--> g
  bias_ref --idac--> trim_dac (t3..t0, lin_en) --ibias--> QB (QA replica, 1:2) --RBB--> QA base
 ```
@@ -34,7 +34,7 @@ core, and read on transistors. The datasheet is `doc/datasheet.rst`.
 | `trim_dac` | `ip/trim_dac.sp`, written by `ip/trim_dac.py` | PMOS unit sources of 2.5 uA in 1-2-4-8 segments, a half-unit offset sink, CMOS switch drivers, `lin_en` |
 | `bias_ref` | `ip/bias_ref.sp` | constant-gm beta multiplier without an amplifier, start-up, the `ilna` and `idac` mirrors |
 | `lna_match` | `ip/lna_match.sp` | C_IN, tank C_T, de-Q resistor R_Q, C_O, supply and cascode-gate bypass |
-| `coil` | `ip/coil.sp` | L with series R for Q = 10 at 2.44 GHz (Lg, Ls, Ld are off the core) |
+| `coil` | `ip/coil.sp` | L with series R for Q = 10 at 2.44 GHz, and `lna_coils` with Lg, Ls (tapped 40 % below `s` for the npn pair) and Ld off the core |
 | `arete_lna` | `ip/arete_lna.sp` | the IP, with the coils and the estimated loads of the wires to them |
 
 | port | direction | function |
