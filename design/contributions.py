@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""IM3 sidebands of the model with one device's second-order terms set to zero at a time (doc/sidebands.rst)."""
+"""IM3 sidebands of the model with one device's second-order terms set to zero at a time, for the IM3 sidebands record."""
 
 import cmath
 import csv

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor two-tones with ideal shorts at 2f0 or at the beat on one node of the core at a time (doc/sidebands.rst).
+"""Transistor two-tones with ideal shorts at 2f0 or at the beat on one node of the core at a time, for the IM3 sidebands record.
 
 The shorts are ideal parts that no design can use. A short at 2f0 is three series L-C branches,
 one resonant on each product (2 f1, f1 + f2, 2 f2), each with a small resistor that damps its
@@ -23,7 +23,7 @@ import rf  # noqa: E402
 import settling  # noqa: E402
 from two_tone import LEVEL_DBM  # noqa: E402
 
-# the transistors' best code at tt (iip3 bench, commit 6230ce2)
+# the transistors' best code at tt before the tap on Ls (iip3 bench, commit 23cb838)
 CODE = 10
 RECORD_NS = 400
 WORKERS = 2

@@ -195,3 +195,17 @@ Centred output tank cost IIP3
    instead recovers under 0.5 dB: C_T 1.90 pF with R_Q 146 ohm read 6.66 dBm, with 12.02 dB
    at ss_cold. The centred tank stays, because the gain aim at ss_cold needs it and the
    intercept still meets its row with 10 dB to spare.
+
+Lower IM3 sideband out of the pair's reach
+   With the tanks recentred the lower sideband set the intercept at tt (5.91 dBm at code 10,
+   the upper 8.94 dBm), and the model's lower sideband moved by only 0.12 dB from code 8 to 13.
+   The experiments of the IM3 sidebands record found no single source. M1's v_gs v_ds cross
+   term and the pair's base-current beat on QA's base were the largest shares, and what they
+   leave lies nearly in quadrature with QA's third-order current returned to ``s``. Three fixes
+   were tried. An ideal short at the beat on QA's base (transistors, code 10) read 7.34 and
+   7.77 dBm, but it needs about 1 uH and cannot be built. A larger XCC, which ties the base's
+   beat to ``g``, read 6.61 dBm with 1 pF more and 6.90 dBm with 3 pF more in the model, with the
+   lower sideband still the worse by over 4 dB, so it was not built. Returning QA's and QB's
+   emitters to a tap 40 % down Ls read 11.64 dBm at code 6 in the model and 11.21 dBm on
+   transistors (sidebands 11.21 and 13.34 dBm, ``signoff sim`` of ``iip3`` at tt on the tree of
+   commit daed922), and is kept.
