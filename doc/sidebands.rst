@@ -263,6 +263,14 @@ commit daed922, extracted core, one bench at one corner (out folders under ``bui
      - best code, IIP3
      - not run
      - 2, 5.88 dBm
+   * - ``iip3``, ss_hot
+     - best code, IIP3
+     - not run
+     - 10, 1.33 dBm
+   * - ``iip3``, ff_hot
+     - best code, IIP3
+     - not run
+     - 8, 3.51 dBm
    * - ``iip3_held``, ff_cold
      - held code, IIP3
      - 10, 0.60 dBm
@@ -288,7 +296,9 @@ The "before" column is from ``signoff sim`` of ``iip3`` on commit 23cb838 at tt,
 ``ac`` run at ss_cold on top of commit 2816599 that the design failures record names for the
 centred tanks, and from the CI run of commit 610feba for ``iip3_held``. At tt the IIP3 rose by 5.3 dB and both
 aims of the stage are met there (``iip3_aim`` at least 10 dBm, ``im3_balance`` at most 3 dB),
-as is ``cancellation_gain``. The peak of the code map is sharper than before. In the model at
-tt the neighbouring codes 5 and 7 read 9.60 and 10.73 dBm against 11.64 dBm at code 6, and at
-the cold corners the best code is now 2. ``signoff run signoff/active_core.toml`` passed
+as is ``cancellation_gain``. The peak of the code map is sharper than before. On transistors at
+tt the neighbouring codes 5 and 7 read 9.58 and 10.35 dBm against 11.21 dBm at code 6 (the
+``neighbours`` bench of ``design/sidebands.toml``, out folder ``build/tap/neighbours_tt``), and
+at the cold corners the best code is now 2. The hot corners gain little from the tap, and
+there the two sidebands are within 0.1 dB of each other. ``signoff run signoff/active_core.toml`` passed
 (DRC, LVS, extraction, the function bench and the layout fault) on the drawn tap.
