@@ -299,6 +299,6 @@ aims of the stage are met there (``iip3_aim`` at least 10 dBm, ``im3_balance`` a
 as is ``cancellation_gain``. The peak of the code map is sharper than before. On transistors at
 tt the neighbouring codes 5 and 7 read 9.58 and 10.35 dBm against 11.21 dBm at code 6 (the
 ``neighbours`` bench of ``design/sidebands.toml``, out folder ``build/tap/neighbours_tt``), and
-at the cold corners the best code is now 2. The hot corners gain little from the tap, and
-there the two sidebands are within 0.1 dB of each other. ``signoff run signoff/active_core.toml`` passed
+at the cold corners the best code is now 2. At the hot corners the two sidebands lie
+within 0.1 dB of each other, so the pair's residual third-order term sets the intercept there. ``signoff run signoff/active_core.toml`` passed
 (DRC, LVS, extraction, the function bench and the layout fault) on the drawn tap.
