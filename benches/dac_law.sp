@@ -10,8 +10,9 @@ XREF ilna idac_ref vdd 0 bias_ref
 Vsense idac_ref idac 0
 
 * the drawn core with the DAC at the reset code 1_1000, cascode drain at vdd
-XCORE g s out ilna idac t0 t1 t2 t3 lin_en vdd 0 active_core
-XLS s 0 coil l=0.39n
+XCORE g s tap out ilna idac t0 t1 t2 t3 lin_en vdd 0 active_core
+XLS s tap coil l=0.156n
+XLSA tap 0 coil l=0.234n
 Vout out 0 {vdd}
 Rt0 0 t0 1k
 Rt1 0 t1 1k
