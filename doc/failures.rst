@@ -258,3 +258,17 @@ Lower IM3 sideband out of the pair's reach
    emitters to a tap 40 % down Ls read 11.64 dBm at code 6 in the model and 11.21 dBm on
    transistors (sidebands 11.21 and 13.34 dBm, ``signoff sim`` of ``iip3`` at tt on the tree of
    commit daed922), and is kept.
+
+Held-code aim at the hot corners
+   The aim of at least 4 dBm with the held code is met at tt and at both cold corners, and
+   missed at ss_hot and ff_hot in every one of three attempts, because there the best code
+   itself reads below 4 dBm. With the constant-gm unit and the first tanks the held code read
+   1.39 dBm at ss_hot (code 7) and 2.20 dBm at ff_hot (code 10), against best codes of 1.66 and
+   2.22 dBm (CI run of 6add9a8). With the DAC reference's own law it read 0.76 and 2.06 dBm
+   (best codes 0.77 and 2.12 dBm, ``signoff sim`` on commit e1e4e0b). With the law and the
+   pair's emitters on the tap of Ls together it reads 1.14 dBm at ss_hot (code 5, best code 7
+   at 1.34 dBm) and 3.45 dBm at ff_hot (code 6, best code 7 at 3.55 dBm), in ``signoff sim`` of
+   ``iip3`` and ``iip3_held`` at every corner on commit b3eb1f2. At 85 C the sidebands of the
+   best code lie within 0.11 dB of each other, so the shortfall is not an imbalance of the
+   sidebands, and no law of the DAC's current can lift the held code above the best code. The
+   row stays pending with its best figure.
