@@ -24,9 +24,12 @@ Design
     bias_ref --idac--> trim_dac (t3..t0, lin_en) --ibias--> QB (QA replica, 1:2) --RBB--> QA base
     trim_reg (clk, rst_n, we, d) --> t3..t0, lin_en
 
-QA sees the same gate-source swing as M1, because its base is coupled to M1's gate and its
-emitters return to M1's source. Its third-order term has the opposite sign to M1's, and the two
-cancel at one value of QA's current. QB mirrors the DAC's current into QA two to one. Code c
+QA sees nearly the same gate-source swing as M1, because its base is coupled to M1's gate and
+its emitters return to a tap 40 % of the way down Ls. Its third-order term has the opposite sign
+to M1's, and the two cancel at one value of QA's current. The tap gives QA's drive a small phase
+lead on M1's, which lets QA's third-order current also cancel the part of the IM3 that M1's
+second-order products leave in quadrature, so both IM3 sidebands fall together
+(``doc/sidebands.rst``, a modified derivative superposition after Aparin and Larson). QB mirrors the DAC's current into QA two to one. Code c
 gives c - 0.5 DAC units of 2.5 uA at tt (a half-unit offset sink takes the rest), so codes 0 and
 1 leave the pair off or nearly so, and the code that cancels best moves with process and
 temperature.
@@ -50,8 +53,8 @@ temperature.
        bypass
      - schematic
    * - coils
-     - Lg 7.93 nH, Ls 0.39 nH and Ld 2 nH, each with a series resistance for Q = 10 at
-       2.44 GHz, outside the drawn core
+     - Lg 7.30 nH, Ls 0.39 nH (tapped 0.156 nH below ``s``) and Ld 2 nH, each with a series
+       resistance for Q = 10 at 2.44 GHz, outside the drawn core
      - lumped models
    * - ``trim_reg``
      - the 5-bit trim register

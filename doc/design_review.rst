@@ -194,6 +194,22 @@ work of the next stage-4 issue ("Power-down, and the whole IP drawn with its abs
        cut, and a settled transient read with the mixer on its own supply (at most 1 uA at tt
        and 5 uA at every corner).
      - Not built yet. The IP has no power-down mode today.
+   * - T4
+     - The held code read 1.32 dBm at ss_cold (code 7) and 0.70 dBm at ff_cold (code 10), where
+       codes 2 to 4 and 1 to 3 would pass +4 dBm, because the pair's need falls far faster
+       with temperature than the constant-gm unit. A 2f0 coil trap at ``g`` or QA's base would
+       cost more noise factor than the budget leaves.
+     - medium
+     - The DAC's reference has a temperature law of its own, three rising constant-gm cores on
+       rppd less two on rsil, with its own start-up (``ip/bias_ref.sp``). It reads 0.28 and 0.12
+       of its 27 C value at ss_cold and ff_cold, and 1.62 and 1.94 at ss_hot and ff_hot
+       (``dac_law`` of ``design/dacref.toml`` on commit e1e4e0b). No trap was placed. The
+       second-order fix is the tap on Ls (``doc/sidebands.rst``). ``iip3_held`` on commit
+       b3eb1f2 reads 7.00 dBm at ss_cold and 7.10 dBm at ff_cold. The hot corners stay below
+       4 dBm, because there the best code itself reads 1.34 and 3.55 dBm.
+     - The ``held_aim`` row at every corner, pending at the hot corners with its three attempts
+       in ``doc/failures.rst``. ``dac_monotonic`` and ``startup`` at every corner, and
+       ``make crossings`` (``doc/crossings.rst``).
    * - T5
      - A retune centred at tt moves every corner's resonance by the same fraction, and would
        leave ss_cold near 11.6 dB of in-band gain and -13.8 dB of S11.
