@@ -61,12 +61,20 @@ test: requirements pytest rules signoff
 pytest: requirements
 	python3 -m pytest -q tests
 
-# The whole sign-off of each configuration. The pending list is printed whatever the verdict.
+# The whole sign-off of each configuration. The configurations run side by side, because the
+# long one leaves most cores idle while its last benches and its faults run. Each log is printed
+# once all have ended, and the pending list whatever the verdict.
 signoff: layout model $(COSIM)
-	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=$$?; \
-	  echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); \
+	    signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

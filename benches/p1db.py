@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd() / "tools"))
@@ -63,11 +64,18 @@ def main(argv=None):
                         help="outside CI: more levels on records of NS ns, and where each gain settles")
     args = parser.parse_args(argv)
     levels = LONG_LEVELS_DBM if args.long else LEVELS_DBM
-    runs = [rf.Run(name(code, level), code, True, measure.emf_amplitude(level), 0.0,
-                   args.long or record_ns(level))
-            for code in CODES for level in levels]
+    decks = {code: rf.deck("single tone level sweep", rf.header(),
+                           [rf.Run(name(code, level), code, True, measure.emf_amplitude(level), 0.0,
+                                   args.long or record_ns(level)) for level in levels],
+                           FREQUENCY, measure.F2)
+             for code in CODES}
     try:
-        rf.simulate("p1db", rf.deck("single tone level sweep", rf.header(), runs, FREQUENCY, measure.F2))
+        # The two codes run side by side, each in its own single-threaded ngspice, because this
+        # bench is the longest of a corner and would otherwise end the sign-off run alone.
+        with ThreadPoolExecutor(len(decks)) as pool:
+            done = [pool.submit(rf.simulate, f"p1db_code{code:02d}", text) for code, text in decks.items()]
+        for each in done:
+            each.result()
         results = {code: compression_of(code, levels) for code in CODES}
         figures = {"ip1db_dbm": min(point for point, _, _ in results.values())}
         for code, (point, small_signal, _) in results.items():
