@@ -64,12 +64,15 @@ pytest: requirements
 # The whole sign-off of each configuration. The configurations run side by side, because the
 # long one leaves most cores idle while its last benches and its faults run. Each log is printed
 # once all have ended, and the pending list whatever the verdict.
+# signoff shares its slots evenly among the three faults, and two of them end within a minute,
+# so one slot more than the cores gives dac_msb_short's 100 runs three cores in place of two.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 signoff: layout model $(COSIM)
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( start=$$(date +%s); \
-	    signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
 	    echo "$$config: $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
