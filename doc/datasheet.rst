@@ -26,9 +26,9 @@ Design
 
 QA sees nearly the same gate-source swing as M1, because its base is coupled to M1's gate and
 its emitters return to a tap 40 % of the way down Ls. Its third-order term has the opposite sign
-to M1's, and the two cancel at one value of QA's current. The tap gives QA's drive a small phase
-lead on M1's, which lets QA's third-order current also cancel the part of the IM3 that M1's
-second-order products leave in quadrature, so both IM3 sidebands fall together
+to M1's, and the two cancel at one value of QA's current. On the tap QA's drive gains part of
+the source's swing, so its third-order current can also meet the part of the lower IM3
+sideband that it could not reach from ``s``, and both sidebands fall together
 (``doc/sidebands.rst``, a modified derivative superposition after Aparin and Larson). QB mirrors the DAC's current into QA two to one. Code c
 gives c - 0.5 DAC units of 2.5 uA at tt (a half-unit offset sink takes the rest), so codes 0 and
 1 leave the pair off or nearly so, and the code that cancels best moves with process and
@@ -200,8 +200,16 @@ Results
      - date
    * - CI
      - ``bash .ci/run`` on a clean clone with an empty HOME, which gave SIGNOFF PASS for
-       ``active_core`` and for ``arete_linear``, in 1657 s on 8 cores
-     - 6add9a8
+       ``active_core`` and for ``arete_linear``, in 1758 s on 8 cores
+     - d43843f
+     - 2026-12-24
+   * - wide
+     - ``make wide``: gain and S11 from 1.8 to 3.2 GHz on the extracted core, outside CI
+     - 23cb838
+     - 2026-12-24
+   * - DAC law
+     - ``signoff sim`` of ``dac_law`` in ``design/dacref.toml`` at every corner, outside CI
+     - e1e4e0b
      - 2026-12-24
    * - map
      - ``make map-fault`` and then ``make map``: the model's IIP3 at every code and corner, the
@@ -220,12 +228,13 @@ the same extracted core with DRC and LVS. Typical is the tt figure, and where a 
 IIP3 rows is picked on the model and every IIP3 figure is read on transistors; only
 ``model_agreement`` compares the model's own figure.
 
-.. list-table:: Specification rows
+.. list-table:: Specification rows and the project's aims
    :header-rows: 1
-   :widths: 18 14 14 20 14 12 8
+   :widths: 18 12 12 14 16 12 10 6
 
    * - row
      - limit
+     - aim
      - typical
      - worst corner
      - status
@@ -233,34 +242,39 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - run
    * - gain, EMF to mixer gate, 2.40 to 2.48 GHz, codes 0 and 15
      - at least 10 dB
-     - 13.31 dB
-     - 10.93 dB (ss_cold)
-     - met
+     - at least 12 dB
+     - 14.09 dB
+     - 12.36 dB (ss_cold)
+     - met, aim met
      - extracted core
      - CI
    * - noise figure at 2.44 GHz, codes 0 and 15
      - at most 4.5 dB
-     - 1.83 dB
-     - 2.27 dB (ss_hot)
-     - met
+     - at most 1.9 dB at tt
+     - 1.72 dB
+     - 2.13 dB (ss_hot)
+     - met, aim met
      - extracted core
      - CI
    * - S11, 2.40 to 2.48 GHz, codes 0 and 15
      - at most -7 dB
-     - -18.5 dB
-     - -12.4 dB (ss_cold)
-     - met
+     - at most -14 dB
+     - -17.7 dB
+     - -14.24 dB (ss_cold)
+     - met, aim met
      - extracted core
      - CI
    * - Rollett K, 0.1 to 10 GHz, codes 0 and 15
      - at least 1
-     - 29.2
-     - 22.5 (ff_hot)
+     -
+     - 26.5
+     - 20.3 (ff_hot)
      - met
      - extracted core
      - CI
    * - \|Delta\|, 0.1 to 10 GHz, codes 0 and 15
      - at most 1
+     -
      - 0.972
      - 0.975 (ss_cold)
      - met
@@ -268,55 +282,71 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - CI
    * - IIP3 at the best code (``iip3_best``)
      - at least -4 dBm
-     - 7.31 dBm (code 10)
-     - 1.66 dBm (ss_hot, code 11)
-     - met
+     - at least 10 dBm at tt
+     - 11.22 dBm (code 6)
+     - 1.34 dBm (ss_hot, code 7)
+     - met, aim met
      - extracted core
      - CI
    * - IIP3 at the held code (``iip3_held``)
      - at least -6 dBm
-     - 7.31 dBm (code 10)
-     - 0.60 dBm (ff_cold, code 10)
-     - met
+     - at least 4 dBm
+     - 11.22 dBm (code 6)
+     - 1.14 dBm (ss_hot, code 5)
+     - met, aim missed at ss_hot and ff_hot
+     - extracted core
+     - CI
+   * - IM3 sideband balance, \|lower - upper\| intercept at the best code
+     - none
+     - at most 3 dB at tt
+     - 2.26 dB
+     - tt only
+     - aim met
      - extracted core
      - CI
    * - supply power, code 15, pair on
      - at most 16 mW at tt
-     - 10.56 mW
+     - at most 11.5 mW at tt
+     - 10.64 mW
      - tt only
-     - met
+     - met, aim met
      - extracted core
      - CI
    * - cancellation gain, IIP3 at the best code less IIP3 with the pair off (stretch)
      - at least 6 dB at tt
-     - 5.95 dB
+     -
+     - 10.32 dB
      - tt only
-     - missed, gates nothing
+     - met
      - extracted core
      - CI
    * - input P1dB at 2.44 GHz, codes 0 and 15 (stretch)
      - at least -18 dBm
-     - -10.59 dBm
-     - -11.13 dBm (ff_hot)
+     -
+     - -10.93 dBm
+     - -11.96 dBm (ss_hot)
      - met
      - extracted core
      - CI
    * - model agreement, model IIP3 against transistors at the best code
      - at most 1.5 dB at tt
-     - 0.26 dB (model 7.56, transistors 7.31 dBm, code 10)
+     -
+     - 0.44 dB (model 11.66, transistors 11.22 dBm, code 6)
      - tt only
      - met
      - model and extracted core
      - CI
    * - smallest DAC step through the npn mirror, 20 fixed seeds
      - at least 0.1 LSB
-     - 0.377 LSB
-     - 0.329 LSB (ss_cold, sample 14)
+     -
+     - 0.384 LSB
+     - 0.253 LSB (ff_cold, sample 5)
      - met
      - extracted core
      - CI
    * - reference current after a 100 ns supply ramp, share of its on state
      - at least 0.95
+     -
      - 1.00
      - 1.00 (every corner)
      - met
@@ -324,6 +354,7 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - CI
    * - reference current after a 1 ms supply ramp, share of its on state
      - at least 0.95
+     -
      - 1.00
      - 1.00 (every corner)
      - met
@@ -331,27 +362,31 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - CI
    * - function at tt, transient gain from power-up at the reset code (``function_tt``)
      - at least 10 dB
-     - 13.62 dB
+     -
+     - 14.37 dB
      - tt only
      - met
      - extracted core
      - CI
    * - function at every corner (``function``)
      - at least 10 dB
-     - 13.62 dB
-     - 11.45 dB (ss_cold)
+     -
+     - 14.37 dB
+     - 12.57 dB (ss_cold)
      - met
      - extracted core
      - CI
    * - function on the drawn core (``active_core``, with DRC and LVS)
      - at least 10 dB
-     - 13.62 dB
-     - 11.45 dB (ss_cold)
+     -
+     - 14.37 dB
+     - 12.57 dB (ss_cold)
      - met
      - extracted core
      - CI
    * - trim register testbench failures (``logic_bench``), 110 checks
      - 0
+     -
      - 0
      - no corners
      - met
@@ -359,6 +394,7 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - CI
    * - outputs unknown after reset (``logic_reset``)
      - 0
+     -
      - 0
      - no corners
      - met
@@ -366,6 +402,7 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - CI
    * - routing violations of the register's flow (``flow_route``)
      - 0
+     -
      - 0
      - flow corners
      - met
@@ -373,6 +410,7 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - CI
    * - worst slack at the flow's slow corner, 5 % derate (``flow_slack_slow``)
      - at least 0 ns
+     -
      - 0.466 ns (hold)
      - flow corners
      - met
@@ -380,29 +418,44 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - CI
    * - worst slack at the flow's fast corner, 5 % derate (``flow_slack_fast``)
      - at least 0 ns
+     -
      - 0.194 ns (hold)
      - flow corners
      - met
      - flow
      - CI
 
-One row is not met. The stretch row ``cancellation_gain`` reads 5.95 dB against its limit of
-6 dB at tt, with the pair off at 1.36 dBm and the best code at 7.31 dBm. It gates nothing. At the
-best code the two IM3 sidebands are 17.9 and 5.3 uV at the mixer gate, and the worse one sets
-the intercept 5.3 dB below the better one (``doc/settling.rst``).
+Every row of the specification is met at every corner. The aims are the project's own
+stretch rows beyond the specification, and they gate nothing. One is missed: with the held
+code the IIP3 reads 1.14 dBm at ss_hot and 3.45 dBm at ff_hot against 4 dBm, because there
+even the best code reads only 1.34 and 3.55 dBm with both sidebands within 0.11 dB. No law of
+the DAC's current can reach the aim at those corners (``doc/failures.rst``).
 
-The supply current in the power row is 8.80 mA. In the ``function`` bench the trim register's
+The supply current in the power row is 8.86 mA. In the ``function`` bench the trim register's
 RTL runs under ``d_cosim`` from its reset at power-up and drives the trim pins through 1 kohm
 with 100 ps edges. The slow flow corner is the standard cells' 1.08 V, 125 C library and the
-fast one the 1.32 V, -40 C library; both worst slacks are hold slacks. The planted faults were
-each caught in the CI run: ``reset_value`` (reset to 0) by ``logic_bench`` with 9 failures of the
-110 checks, ``dac_msb_short`` by ``dac_monotonic`` (-0.043 LSB at ss_cold), ``startup_dead`` by
-``startup_fast`` (2.8e-5 at ss_cold), and ``layout_tie`` by the LU.b check of ``make rules``.
+fast one the 1.32 V, -40 C library, and both worst slacks are hold slacks. The planted faults
+were each caught in the CI run: ``reset_value`` (reset to 0) by ``logic_bench`` with 9 failures
+of the 110 checks, ``dac_msb_short`` by ``dac_monotonic`` (-0.091 LSB at ff_cold),
+``startup_dead`` by ``startup_fast`` (3.0e-5 at ss_cold), and ``layout_tie`` by the LU.b check
+of ``make rules``.
 
-At tt and code 10 the IIP3 reads 7.04 dBm with tones of -35 dBm and 6.90 dBm with tones of
--25 dBm, an IM3 slope of 3.03 dB/dB. The IM3 read with tones of -60 dBm, which bounds the
-numerical floor, lies 90 dB below the IM3 that an IIP3 at the -4 dBm limit would give at
--30 dBm.
+At tt and code 6 the IIP3 reads 10.29 dBm with tones of -35 dBm and 9.67 dBm with tones of
+-25 dBm, an IM3 slope of 3.12 dB/dB. The IM3 read with tones of -60 dBm, which bounds the
+numerical floor, lies 88 dB below the IM3 that an IIP3 at the -4 dBm limit would give at
+-30 dBm. At the best code the two IM3 sidebands are 7.8 and 4.7 uV at the mixer gate, 2.26 dB
+apart in intercept, and with the pair off the IIP3 reads 0.90 dBm.
+
+The tanks are centred on the extracted core so that ss_cold, whose resonances sit lowest,
+meets the gain and S11 aims. The wide sweep below (``make wide``, record of commit 23cb838,
+outside CI, extracted core) shows the gain peak at 2.38, 2.46 and 2.56 GHz and the S11 minimum
+at 2.42, 2.49 and 2.57 GHz at ss_cold, tt and ff_hot for code 0.
+
+.. figure:: wide_sweep.png
+   :alt: gain and S11 from 1.8 to 3.2 GHz
+
+   Gain and S11 from 1.8 to 3.2 GHz at tt, ss_cold and ff_hot for codes 0 and 15, extracted
+   core, written by ``design/wide.py`` from ``make wide`` on commit 23cb838.
 
 Modes
 -----
@@ -461,38 +514,42 @@ stage, and read only the picked code on transistors.
      - held code
      - IIP3 at the held code
    * - tt
-     - 10
-     - 7.56 dBm
-     - 7.31 dBm
-     - 10
-     - 7.31 dBm
+     - 6
+     - 11.66 dBm
+     - 11.22 dBm
+     - 6
+     - 11.22 dBm
    * - ss_cold
-     - 3
-     - 9.66 dBm
-     - 10.81 dBm
-     - 7
-     - 1.39 dBm
+     - 5
+     - 6.37 dBm
+     - 7.00 dBm
+     - 5
+     - 7.00 dBm
    * - ss_hot
-     - 11
-     - 1.78 dBm
-     - 1.66 dBm
      - 7
-     - 1.39 dBm
+     - 1.34 dBm
+     - 1.34 dBm
+     - 5
+     - 1.14 dBm
    * - ff_cold
-     - 2
-     - 6.10 dBm
-     - 5.76 dBm
-     - 10
-     - 0.60 dBm
+     - 7
+     - 8.56 dBm
+     - 7.77 dBm
+     - 6
+     - 7.10 dBm
    * - ff_hot
-     - 8
-     - 2.44 dBm
-     - 2.22 dBm
-     - 10
-     - 2.20 dBm
+     - 7
+     - 4.00 dBm
+     - 3.55 dBm
+     - 6
+     - 3.45 dBm
 
-The held codes are 10 for tt and ff and 7 for ss. The cold corners need far less DAC current than
-the others, and ss_cold's peak is sharp, so it loses most by the held code.
+The DAC's reference has a temperature law of its own, three constant-gm cores on rppd less two
+on rsil, so that the held code stays within two codes of the best code at every corner. Its
+current at the corner over its current at 27 C and 1.2 V of the same process reads 0.28 at
+ss_cold, 0.12 at ff_cold, 1.62 at ss_hot and 1.94 at ff_hot (run "DAC law", ``bias_ref`` on the
+schematic). The law rests on the ratio of rsil to rppd, which the kit's resistor corners move,
+and ``doc/crossings.rst`` gives the held code at the crossings.
 
 Model
 -----
@@ -507,36 +564,144 @@ of the extracted core made by the same bench at the same corner; nothing is carr
 bench or corner to another. ``doc/model.rst`` describes the model, its sweeps and the search.
 
 The ``iip3`` bench runs the model's two-tone at -30 dBm per tone for all 16 codes, picks the
-best, and reads that code on transistors. In the CI run the model read 7.56 dBm at code 10 at tt
-and the transistors 7.31 dBm, so ``model_agreement`` is 0.26 dB against its limit of 1.5 dB. At
-tt the sweeps took 66 s, the model's 16 codes 91 s and the transistor deck at the pick (four
-records of 160 ns and the 60 ns floor) 480 s, with the other benches sharing the machine.
+best, and reads that code on transistors. In the CI run the model read 11.66 dBm at code 6 at tt
+and the transistors 11.22 dBm, so ``model_agreement`` is 0.44 dB against its limit of 1.5 dB.
+The model places the npn pair's emitters on the tap of Ls, as the IP does.
 
 IIP3 map
 --------
 
-The map below is the model's IIP3 at every code and corner, from ``make map``, with the
-transistors' IIP3 at each corner's pick. The model's pick was the code that the earlier
-transistor search found (climbing until the best code had both neighbours read, CI run of
-7ea3cdb) at all five corners. The model is within 0.34 dB of the transistors at four corners,
-and 1.16 dB below them at ss_cold, where the peak is sharpest. The second table is the map at
-tt with the planted fault ``dac_msb_short``, under which every code from 8 up reads like the
-clean code one below it.
+The first table is the model's IIP3 at every code and corner in the CI run, extracted core
+(dBm, each corner's pick in bold), and the figure plots it with the transistors' reads at
+the best and the held code. The peak at tt is sharp, and the hot corners are nearly flat from
+code 5 to 10.
 
-.. include:: model_map.rst
+.. list-table:: Model's IIP3 at every code, CI run
+   :header-rows: 1
 
-.. figure:: model_map.png
+   * - corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - tt
+     - 0.9
+     - 1.5
+     - 3.1
+     - 4.9
+     - 7.1
+     - 9.7
+     - **11.7**
+     - 10.7
+     - 9.3
+     - 8.4
+     - 7.9
+     - 7.6
+     - 7.4
+     - 7.4
+     - 7.3
+     - 7.4
+   * - ss_cold
+     - 0.6
+     - 1.1
+     - 2.6
+     - 4.4
+     - 6.2
+     - **6.4**
+     - 5.1
+     - 3.8
+     - 2.8
+     - 2.0
+     - 1.5
+     - 1.0
+     - 0.6
+     - 0.3
+     - 0.0
+     - -0.2
+   * - ss_hot
+     - -1.2
+     - -0.8
+     - -0.1
+     - 0.5
+     - 0.9
+     - 1.2
+     - 1.3
+     - **1.3**
+     - 1.3
+     - 1.2
+     - 1.1
+     - 0.9
+     - 0.8
+     - 0.6
+     - 0.4
+     - 0.3
+   * - ff_cold
+     - 3.1
+     - 3.3
+     - 4.0
+     - 4.7
+     - 5.6
+     - 6.6
+     - 7.7
+     - **8.6**
+     - 8.4
+     - 7.8
+     - 6.9
+     - 6.2
+     - 5.5
+     - 4.9
+     - 4.3
+     - 3.9
+   * - ff_hot
+     - 0.8
+     - 1.2
+     - 2.1
+     - 2.8
+     - 3.4
+     - 3.7
+     - 4.0
+     - **4.0**
+     - 4.0
+     - 3.9
+     - 3.8
+     - 3.6
+     - 3.5
+     - 3.3
+     - 3.1
+     - 2.9
+
+.. figure:: code_map.png
    :alt: IIP3 against trim code at every corner
 
-   The model's IIP3 against trim code at each corner (lines), the transistors' IIP3 at each
-   corner's pick (circles), and the model at tt with ``dac_msb_short`` (dashed), written by
-   ``design/map.py`` from ``make map`` and ``make map-fault`` on commit ad99466.
+   The model's IIP3 against trim code at each corner (lines), with the transistors at the best
+   code (circles) and at the held code (squares), extracted core, written by ``doc/plots.py``
+   from the CI run of d43843f.
+
+``make map`` reads every code on long transistor records beside the model's map, and
+``make map-fault`` gives the map at tt with the planted fault ``dac_msb_short``. Both were last
+run on commit ad99466, before the tanks were centred and the tap was placed, and their record
+stays in ``doc/model_map.rst`` and ``doc/model_map.png`` as the map of that tree. On it the
+model's pick was the code that the earlier transistor search found at all five corners, and
+under ``dac_msb_short`` every code from 8 up read like the clean code one below it.
 
 Layout
 ------
 
 The active core (``active_core``) measures 173 by 88 um, an area of 15,168 um2 as ``signoff``
-reports it, and was DRC and LVS clean in the CI run of 6add9a8. ``layout/core.py`` draws it
+reports it, and was DRC and LVS clean in the CI run of d43843f. The npn pair's emitters leave
+the core on a port of their own, ``tap``, for the tap of Ls. ``layout/core.py`` draws it
 from the kit's device cells. M1 is laid out as fingers with MB beside it and dummies at its
 ends, QA's units sit beside QB in one orientation, and the DAC's units form a common-centroid
 array with dummies. ``bias_ref``, ``lna_match`` and the coils are not drawn.
@@ -551,6 +716,7 @@ array with dummies. ``bias_ref``, ``lna_match`` and the coils are not drawn.
 In the CI run of 6add9a8 the flow placed the trim register as 30 standard cells besides fill
 (five flip-flops, seven gates, two inverters, twelve timing-repair buffers and four clock
 cells), 479 um2 in a 100 by 100 um core on a 140 by 140 um die, with no routing violations.
+The CI run of d43843f reports the same 479 um2 and the same slacks.
 
 Plots
 -----
@@ -562,23 +728,23 @@ records of the runs named in each caption.
    :alt: gain against frequency
 
    Gain from the source EMF to the mixer gate over the band at tt and ss_cold, the worst corner,
-   for codes 0 and 15. CI run of 6add9a8.
+   for codes 0 and 15, extracted core. CI run of d43843f.
 
 .. figure:: ac_s11.png
    :alt: S11 against frequency
 
-   S11 over the band at tt and ss_cold, the worst corner, for codes 0 and 15. CI run of 6add9a8.
+   S11 over the band at tt and ss_cold, the worst corner, for codes 0 and 15, extracted core. CI run of d43843f.
 
 .. figure:: noise_figure.png
    :alt: noise figure against frequency
 
    Noise figure from 1 to 4 GHz at tt and ss_hot, the worst corner, for codes 0 and 15, with the
-   band shaded. CI run of 6add9a8.
+   band shaded, extracted core. CI run of d43843f.
 
 .. figure:: two_tone.png
    :alt: output and IM3 against input level
 
-   Fundamental and IM3 at the mixer gate against the power of each tone at tt and code 10, with
+   Fundamental and IM3 at the mixer gate against the power of each tone at tt and code 6, with
    the slope-1 and slope-3 lines through the -30 dBm read meeting at the intercept. The cross is
    the IM3 read with -60 dBm tones (the numerical floor), and the triangle the IM3 with the pair
-   off. CI run of 6add9a8.
+   off, extracted core. CI run of d43843f.

@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each failure met while designing, with its cause and its fix. Every figure here is from the
 schematic. Where an entry names no other run, its figures come from ``signoff sim`` of the

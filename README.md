@@ -77,50 +77,65 @@ common-centroid array with dummies. The core measures 173 by 88 um (15,168 um2, 
 ## Results
 
 All figures in this section come from one run unless they name another: `bash .ci/run` on a
-clean clone of commit 6add9a8, on 2026-12-24, with an empty HOME. Its verdicts were SIGNOFF
-PASS for `active_core` and for `arete_linear`. `signoff/pending` has since gained one row, the
-missed stretch row `cancellation_gain`, which gates nothing and does not change the verdict.
-Every analog bench simulates the extracted active core (capacitance only) with `bias_ref` and
-`lna_match` on the schematic. `signoff` therefore prints each row of `arete_linear` as met "on the schematic",
-because part of the netlist is schematic. The worst corner is the worst of tt, ss_cold, ss_hot,
-ff_cold and ff_hot, over trim codes 0 and 15 where the row says so.
+clean clone of commit d43843f, on 2026-12-24, with an empty HOME. Its verdicts were SIGNOFF
+PASS for `active_core` and for `arete_linear`. Every analog bench simulates the extracted
+active core (capacitance only) with `bias_ref`, `lna_match` and the coils on the schematic, so
+`signoff` prints each row of `arete_linear` as met "on the schematic", because part of the
+netlist is schematic. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and
+ff_hot, over trim codes 0 and 15 where the row says so. The aims are the project's own stretch
+rows beyond the specification (`signoff/arete_linear.toml`). They gate nothing.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| gain | >= 10 dB | 13.31 dB | 10.93 dB (ss_cold) | met |
-| noise_figure | <= 4.5 dB | 1.83 dB | 2.27 dB (ss_hot) | met |
-| s11 | <= -7 dB | -18.5 dB | -12.4 dB (ss_cold) | met |
-| k_factor | >= 1 | 29.2 | 22.5 (ff_hot) | met |
-| delta | <= 1 | 0.972 | 0.975 (ss_cold) | met |
-| iip3_best | >= -4 dBm | 7.31 dBm (code 10) | 1.66 dBm (ss_hot, code 11) | met |
-| iip3_held | >= -6 dBm | 7.31 dBm (code 10) | 0.60 dBm (ff_cold, code 10) | met |
-| supply_power | <= 16 mW | 10.56 mW | tt only | met |
-| cancellation_gain (stretch) | >= 6 dB | 5.95 dB | tt only | missed, gates nothing |
-| input_p1db (stretch) | >= -18 dBm | -10.59 dBm | -11.13 dBm (ff_hot) | met |
-| model_agreement | <= 1.5 dB | 0.26 dB (model 7.56, transistors 7.31 dBm) | tt only | met |
-| dac_monotonic | >= 0.1 LSB, 20 seeds | 0.377 LSB | 0.329 LSB (ss_cold, seed 14) | met |
-| startup_fast | >= 0.95 | 1.00 | 1.00 | met |
-| startup_slow | >= 0.95 | 1.00 | 1.00 | met |
-| function_tt | >= 10 dB | 13.62 dB | tt only | met |
-| function | >= 10 dB | 13.62 dB | 11.45 dB (ss_cold) | met |
-| logic_bench | 0 failures, 110 checks | 0 | no corners | met |
-| logic_reset | 0 unknown outputs | 0 | no corners | met |
-| flow_route | 0 violations | 0 | flow's own corners | met |
-| flow_slack_slow | >= 0 ns | 0.466 ns (hold) | 1.08 V, 125 C library | met |
-| flow_slack_fast | >= 0 ns | 0.194 ns (hold) | 1.32 V, -40 C library | met |
+| row | limit | aim | tt | worst corner | status |
+|---|---|---|---|---|---|
+| gain | >= 10 dB | >= 12 dB (`gain_aim`) | 14.09 dB | 12.36 dB (ss_cold) | met, aim met |
+| noise_figure | <= 4.5 dB | <= 1.9 dB at tt | 1.72 dB | 2.13 dB (ss_hot) | met, aim met |
+| s11 | <= -7 dB | <= -14 dB (`s11_aim`) | -17.7 dB | -14.24 dB (ss_cold) | met, aim met |
+| k_factor | >= 1 | | 26.5 | 20.3 (ff_hot) | met |
+| delta | <= 1 | | 0.972 | 0.975 (ss_cold) | met |
+| iip3_best | >= -4 dBm | >= 10 dBm at tt (`iip3_aim`) | 11.22 dBm (code 6) | 1.34 dBm (ss_hot, code 7) | met, aim met |
+| iip3_held | >= -6 dBm | >= 4 dBm (`held_aim`) | 11.22 dBm (code 6) | 1.14 dBm (ss_hot, code 5) | met, aim missed at ss_hot and ff_hot |
+| IM3 sideband balance at the best code | | <= 3 dB at tt (`im3_balance`) | 2.26 dB | tt only | aim met |
+| supply_power | <= 16 mW | <= 11.5 mW at tt | 10.64 mW | tt only | met, aim met |
+| cancellation_gain (stretch) | >= 6 dB | | 10.32 dB | tt only | met |
+| input_p1db (stretch) | >= -18 dBm | | -10.93 dBm | -11.96 dBm (ss_hot) | met |
+| model_agreement | <= 1.5 dB | | 0.44 dB (model 11.66, transistors 11.22 dBm) | tt only | met |
+| dac_monotonic | >= 0.1 LSB, 20 seeds | | 0.384 LSB | 0.253 LSB (ff_cold, seed 5) | met |
+| startup_fast | >= 0.95 | | 1.00 | 1.00 | met |
+| startup_slow | >= 0.95 | | 1.00 | 1.00 | met |
+| function_tt | >= 10 dB | | 14.37 dB | tt only | met |
+| function | >= 10 dB | | 14.37 dB | 12.57 dB (ss_cold) | met |
+| logic_bench | 0 failures, 110 checks | | 0 | no corners | met |
+| logic_reset | 0 unknown outputs | | 0 | no corners | met |
+| flow_route | 0 violations | | 0 | flow's own corners | met |
+| flow_slack_slow | >= 0 ns | | 0.466 ns (hold) | 1.08 V, 125 C library | met |
+| flow_slack_fast | >= 0 ns | | 0.194 ns (hold) | 1.32 V, -40 C library | met |
 
 `signoff/active_core.toml` judges the `function` row again with the core's DRC, LVS and
-extraction, and read 13.62 dB at tt and 11.45 dB at ss_cold. In the `function` bench the trim
-register's RTL runs under `d_cosim` in Icarus from its reset at power-up and drives the trim
-pins through 1 kohm with 100 ps edges. The faults `dac_msb_short` (`dac_monotonic` reads
--0.043 LSB at ss_cold), `startup_dead` (`startup_fast` reads 2.8e-5 at ss_cold), `reset_value`
-(`logic_bench` reads 9 failures) and `layout_tie` (the LU.b check of `make rules`) were each
-caught.
+extraction. In the `function` bench the trim register's RTL runs under `d_cosim` in Icarus
+from its reset at power-up and drives the trim pins through 1 kohm with 100 ps edges. The
+faults `dac_msb_short` (`dac_monotonic` reads -0.091 LSB at ff_cold), `startup_dead`
+(`startup_fast` reads 3.0e-5 at ss_cold), `reset_value` (`logic_bench` reads 9 failures) and
+`layout_tie` (the LU.b check of `make rules`) were each caught.
 
-The stretch row `cancellation_gain` misses by 0.05 dB. The pair off reads 1.36 dBm and the
-best code 7.31 dBm. The two IM3 sidebands at the best code at tt are 17.9 and 5.3 uV at the
-mixer gate, so the worse one sets the intercept 5.3 dB below the better one. We aimed for
-the two to lie within 3 dB and did not get there. `doc/settling.rst` records what was tried.
+One aim is missed. With the held code the IIP3 reads 1.14 dBm at ss_hot and 3.45 dBm at
+ff_hot, against the aim of 4 dBm. At those corners even the best code reads only 1.34 and
+3.55 dBm with both sidebands within 0.11 dB, so no law of the DAC's current can reach the aim
+there. The three attempts are in `doc/failures.rst`, and the row stays in `signoff/pending`.
+
+The tanks were retuned on the extracted core so that ss_cold, the corner whose resonances sit
+lowest, meets the gain and S11 aims (`doc/design_review.rst`, T5). `make wide` sweeps gain
+and S11 from 1.8 to 3.2 GHz at tt, ss_cold and ff_hot for codes 0 and 15 on the extracted
+core (record of commit 23cb838, outside CI). At code 0 the gain peaks at 2.38, 2.46 and
+2.56 GHz and S11 is lowest at 2.42, 2.49 and 2.57 GHz at ss_cold, tt and ff_hot.
+
+![wide sweep](doc/wide_sweep.png)
+
+The two IM3 sidebands come within 3 dB because QA's emitters return to a tap 40 % of the way
+down Ls and not to M1's source. `doc/sidebands.rst` records how the lower sideband was traced
+(the model with each device's second-order terms removed, and ideal shorts at 2f0 and at the
+beat on each node) and what each fix read. At tt and code 6 the sidebands read 11.22 and
+13.47 dBm (7.8 and 4.7 uV at the mixer gate), against 5.91 and 8.94 dBm at code 10 before the
+tap (`signoff sim` on commit 23cb838).
 
 ### Trim
 
@@ -129,50 +144,58 @@ extracted input stage at the corner, fits the model's polynomials, runs the mode
 at all 16 codes, and reads the model's pick on transistors. Tones are -30 dBm each at 2.44 and
 2.46 GHz, and every read checks that two consecutive 50 ns windows agree within 0.1 dB.
 `iip3_held` makes the pick at 27 C and 1.2 V of the corner's process and holds it at the
-corner. In the same run:
+corner. In the CI run:
 
 | corner | model's pick | model there | transistors there | lower, upper sideband | held code, IIP3 |
 |---|---|---|---|---|---|
-| tt | 10 | 7.56 dBm | 7.31 dBm | 7.31, 12.58 dBm | 10, 7.31 dBm |
-| ss_cold | 3 | 9.66 dBm | 10.81 dBm | 10.97, 10.81 dBm | 7, 1.39 dBm |
-| ss_hot | 11 | 1.78 dBm | 1.66 dBm | 1.66, 1.89 dBm | 7, 1.39 dBm |
-| ff_cold | 2 | 6.10 dBm | 5.76 dBm | 5.76, 7.04 dBm | 10, 0.60 dBm |
-| ff_hot | 8 | 2.44 dBm | 2.22 dBm | 2.22, 2.31 dBm | 10, 2.20 dBm |
+| tt | 6 | 11.66 dBm | 11.22 dBm | 11.22, 13.47 dBm | 6, 11.22 dBm |
+| ss_cold | 5 | 6.37 dBm | 7.00 dBm | 9.96, 7.00 dBm | 5, 7.00 dBm |
+| ss_hot | 7 | 1.34 dBm | 1.34 dBm | 1.44, 1.34 dBm | 5, 1.14 dBm |
+| ff_cold | 7 | 8.56 dBm | 7.77 dBm | 7.77, 7.90 dBm | 6, 7.10 dBm |
+| ff_hot | 7 | 4.00 dBm | 3.55 dBm | 3.58, 3.55 dBm | 6, 3.45 dBm |
 
-The model's pick is the code that the transistor search it replaced found at every corner
-(CI run of 7ea3cdb, which read each best code's two neighbours on transistors). The model is
-within 0.34 dB of the transistors at four corners and 1.16 dB below them at ss_cold, whose
-peak is the sharpest; only tt is a row. `make map` records the model's IIP3 at every code and
-corner (commit ad99466), and `make map-fault` shows that under `dac_msb_short` the map at tt
-changes from code 8 up, where each code reads like the clean code one below it. Both are in
-`doc/model_map.rst` and `doc/model_map.png`.
+The model is within 0.8 dB of the transistors at every corner; only tt is a row. The model's
+map at every corner, in the same run, is below (IIP3 in dBm, model, extracted core), and
+`doc/code_map.png` plots it with the transistors' reads at the best and the held code.
 
-No best code sits on an end of the range. The cold corners need far less DAC current than
-the others (3 uA at ss_cold against 23 uA at tt). A half-unit offset sink first shifted the
-range (`doc/settling.rst`, section on the trim range), and the DAC's reference now has a
-temperature law of its own, so that a code chosen at 27 C and 1.2 V still lands near the best
-code at -40 and 85 C. The reference is three copies of a constant-gm core on rppd less two
-copies of the same core on rsil, whose higher temperature coefficient makes the difference
-rise steeply with temperature. The table below comes from `signoff sim` of `dac_law`
-(`design/dacref.toml`), `iip3` and `iip3_held` at each corner on commit e1e4e0b, with the
-extracted core and `bias_ref` on the schematic. The law is the DAC reference's current at the
-corner over its current at 27 C and 1.2 V of the same process.
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9 | 1.5 | 3.1 | 4.9 | 7.1 | 9.7 | **11.7** | 10.7 | 9.3 | 8.4 | 7.9 | 7.6 | 7.4 | 7.4 | 7.3 | 7.4 |
+| ss_cold | 0.6 | 1.1 | 2.6 | 4.4 | 6.2 | **6.4** | 5.1 | 3.8 | 2.8 | 2.0 | 1.5 | 1.0 | 0.6 | 0.3 | 0.0 | -0.2 |
+| ss_hot | -1.2 | -0.8 | -0.1 | 0.5 | 0.9 | 1.2 | 1.3 | **1.3** | 1.3 | 1.2 | 1.1 | 0.9 | 0.8 | 0.6 | 0.4 | 0.3 |
+| ff_cold | 3.1 | 3.3 | 4.0 | 4.7 | 5.6 | 6.6 | 7.7 | **8.6** | 8.4 | 7.8 | 6.9 | 6.2 | 5.5 | 4.9 | 4.3 | 3.9 |
+| ff_hot | 0.8 | 1.2 | 2.1 | 2.8 | 3.4 | 3.7 | 4.0 | **4.0** | 4.0 | 3.9 | 3.8 | 3.6 | 3.5 | 3.3 | 3.1 | 2.9 |
 
-| corner | law | best code, IIP3 | held code, IIP3 |
-|---|---|---|---|
-| tt | 1 | 10, 5.91 dBm | 10, 5.91 dBm |
-| ss_cold | 0.28 | 6, 10.28 dBm | 8, 6.14 dBm |
-| ss_hot | 1.62 | 7, 0.77 dBm | 8, 0.76 dBm |
-| ff_cold | 0.12 | 9, 5.56 dBm | 9, 5.56 dBm |
-| ff_hot | 1.94 | 6, 2.12 dBm | 9, 2.06 dBm |
+![code map](doc/code_map.png)
 
-The stretch row `held_aim` (at least 4 dBm at every corner) is met at tt and the cold
-corners. At the hot corners even the best code reads below 4 dBm, so no law of the DAC's
-current can meet it there.
+With the tap on Ls the peak at tt is sharp, 1 to 2 dB above its neighbours in the model, and
+the hot corners are nearly flat from code 5 to 10. `make map`
+records the model's IIP3 at every code and corner on long transistor records, and `make
+map-fault` shows that under `dac_msb_short` the map at tt changes from code 8 up. Both were
+last run on commit ad99466, before the tanks and the tap, and are in `doc/model_map.rst` and
+`doc/model_map.png`.
 
-At tt and code 10 the IIP3 reads 7.04 dBm with -35 dBm tones and 6.90 dBm with -25 dBm tones,
-an IM3 slope of 3.03 dB/dB. The IM3 with -60 dBm tones, which bounds the numerical floor, lies
-90 dB below the IM3 that an IIP3 at the -4 dBm limit would give at -30 dBm.
+The DAC's reference has a temperature law of its own, so that a code chosen at 27 C and 1.2 V
+still lands near the best code at -40 and 85 C (`doc/design_review.rst`, T4). The
+constant-gm unit alone left the held code with 3 to 6 times the current that cancels at
+-40 C. The reference is three copies of a constant-gm core on rppd less two copies of the same
+core on rsil, whose higher temperature coefficient makes the difference rise steeply with
+temperature. It has a start-up of its own. `dac_law` (`design/dacref.toml`, `signoff sim` on
+commit e1e4e0b, `bias_ref` on the schematic) reads the DAC reference's current at the corner
+over its current at 27 C and 1.2 V of the same process:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| law | 1 (11.06 uA) | 0.28 | 1.62 | 0.12 | 1.94 |
+
+Every held code lies within two codes of its corner's best code, and every best code lies in
+5 to 7, inside the 2 to 13 that the trim range keeps clear. The law rests on the ratio of rsil
+to rppd, which the kit's resistor corners move (`doc/crossings.rst`).
+
+At tt and code 6 the IIP3 reads 10.29 dBm with -35 dBm tones and 9.67 dBm with -25 dBm tones,
+an IM3 slope of 3.12 dB/dB. The IM3 with -60 dBm tones, which bounds the numerical floor, lies
+88 dB below the IM3 that an IIP3 at the -4 dBm limit would give at -30 dBm. With the pair off
+the IIP3 reads 0.90 dBm, so the cancellation gains 10.32 dB.
 
 ### Noise, currents and matching
 
@@ -204,7 +227,9 @@ ramp. A 1 ms ramp starts the reference by leakage alone at every corner, so it d
 dead start-up. The 100 ns ramp at ss_cold does, and that is where `startup_dead` fails. The
 bench also prints `zero_state_ratio`, the reference's current held in its zero-current state
 at full supply as a share of its on state. In the CI run it is 8.0e-6 at ss_cold, 4.5e-4 at
-tt and 6.4e-3 at ff_hot. The start-up circuit is needed wherever that share is small.
+tt and 6.4e-3 at ff_hot. The start-up circuit is needed wherever that share is small. The
+DAC's reference has a start-up of its own, and the bench reads its current after both ramps as
+well (`dac_fast_ratio`, `dac_slow_ratio`), 1.00 at every corner in the same run.
 
 ngspice prints "The temperature limiting function received NaN" at each bench's first
 operating point. It comes from the npn13G2 instances at zero current, while dynamic gmin
@@ -230,10 +255,11 @@ when one of them is missing.
 | `make probes`, `make mismatch` | noise shares, device currents and the operating-point check, and 10 mismatch seeds at tt, on the schematic |
 | `make long` | every code on long two-tone records at each corner, which set the CI record lengths (`doc/settling.rst`) |
 | `make crossings` | the corner crossings of the specification (`doc/crossings.rst`) |
+| `make wide` | gain and S11 from 1.8 to 3.2 GHz at tt, ss_cold and ff_hot, codes 0 and 15, on the extracted core; writes `doc/wide_sweep.png` |
 | `make logic`, `make flow` | the trim register's testbench and reset test in Icarus, and its stock OpenROAD flow |
 | `make model`, `make cosim` | compile the Verilog-A model with OpenVAF, and the register's `d_cosim` wrapper with Icarus |
 | `make map-fault`, then `make map` | the model's map at tt under `dac_msb_short`, then its IIP3 at every code and corner with the transistors at each pick, the fault's map beside tt's; writes `doc/model_map.rst` and `doc/model_map.png` |
-| `make datasheet` | the datasheet's plots in `doc/` from a recorded run: `RUN` (default `build/signoff`), and `NOISE_RUN` for the noise sweeps |
+| `make datasheet` | the datasheet's plots in `doc/`, the code map among them, from a recorded run: `RUN` (default `build/signoff`), and `NOISE_RUN` for the noise sweeps |
 | `make sizing` | reruns the kit sweeps and `size.py` |
 | `bash .ci/run` | installs what the project uses and runs `make test` |
 
@@ -241,9 +267,12 @@ The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed of
 OPEN means that everything that failed stands in `signoff/pending`, which lists every row
 not met and every part not built yet.
 
-The whole `.ci/run` took 1657 s on 8 cores in the run above, with nothing else running on the
-machine. Of that, `signoff run` took 157 s for `active_core` and 1454 s for `arete_linear`
-(1139 s of benches and 315 s of faults), and the pytests 31 s.
+The whole `.ci/run` took 1758 s on 8 cores in the run above, with nothing else running on the
+machine, against the 30 minutes it must stay within. The two configurations run side by side.
+`signoff run` took 368 s for `active_core` and 1710 s for `arete_linear` (1439 s of benches and
+270 s of faults), and the pytests 31 s. `signoff` shares its slots evenly among the three
+faults, so `make test` gives it one slot more than the cores, and the `p1db` bench runs its two
+codes in two ngspice runs side by side. The clean-clone run of commit 7c22868, before those steps, took 1948 s.
 
 ## Repository
 
@@ -254,7 +283,7 @@ machine. Of that, `signoff run` took 157 s for `active_core` and 1454 s for `are
 | `benches/` | one ngspice deck or command a bench, and the mixer load they share |
 | `model/` | the Verilog-A transconductor and the netlist that places it in the amplifier's linear network |
 | `tools/` | IIP3, settling, S-parameter, compression and coefficient measurements and the model's parameter fit, with their pytests in `tests/` |
-| `design/` | configurations for the records outside CI (long runs, probes, crossings, the model's map) and the map's table and plot script |
+| `design/` | configurations and scripts for the records outside CI (long runs, probes, crossings, the model's map, the wide sweep, the sideband experiments, the DAC reference's law) |
 | `sizing/` | kit sweep decks, their generated tables and `size.py` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytests, the rule cases and their generator in `cases/`, the planted faults in `faults/` |
