@@ -23,6 +23,10 @@ QA_BASE = (0.12, 0.004)
 CV_M1 = ((-80, 81, 20), (-80, 81, 20))
 CV_M2 = ((-80, 81, 20), (-240, 241, 40))
 FREQUENCIES = {"rf": 2.44e9, "beat": 2e7}
+# The sweeps run in four decks side by side: the admittances and the M1 and M2 grids, QA at every
+# code, and each capacitance grid. The two capacitance grids take 396 AC runs, each with its own
+# operating point, and took three fifths of one deck's time.
+PARTS = ("ports", "qa", "cv_m1", "cv_m2")
 
 # the core's nets as this deck names them, and how each is driven in the AC runs
 NETS = ("g", "s", "casc", "out", "base", "ibias", "baseb", "ilna")
@@ -116,10 +120,11 @@ def shifted(name, reference, offset):
     return [f"let {name} = ${reference} {sign} {abs(offset):.6g}", f'set {name} = "$&{name}"']
 
 
-def deck(head, netlist, base, npns):
+def deck(head, netlist, base, npns, part):
+    """One part of the sweeps (one of PARTS), each from the core's own operating point at the reset code."""
     nets = {"g": "sg", "s": "ss", "casc": "xsweep.casc", "out": "sout", "base": base,
             "ibias": "xsweep.ibias", "baseb": base.replace(BASE, "base_b"), "ilna": "silna"}
-    lines = ["sweeps of the drawn core", head, f".include {netlist}"]
+    lines = [f"sweeps of the drawn core, {part}", head, f".include {netlist}"]
     lines += [
         # tighter than the header, because the third-order terms sit 1e-5 below the drain current
         ".options reltol=1e-6",
@@ -157,28 +162,36 @@ def deck(head, netlist, base, npns):
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
               "let supply = v(vdd)", 'set supply = "$&supply"']
 
-    # admittances at the reset code
     lines += code_bits(RESET_CODE) + operating_point(base)
-    for label, frequency in FREQUENCIES.items():
-        for net in NETS:
-            lines += [f"alter @{source}[acmag] = {1 if other == net else 0}" for other, source in sources.items()]
-            lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata y_{label}_{net}.txt {currents}"]
-    lines += [f"alter @{source}[acmag] = 0" for source in sources.values()]
+
+    # admittances at the reset code
+    if part == "ports":
+        for label, frequency in FREQUENCIES.items():
+            for net in NETS:
+                lines += [f"alter @{source}[acmag] = {1 if other == net else 0}" for other, source in sources.items()]
+                lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata y_{label}_{net}.txt {currents}"]
+        lines += [f"alter @{source}[acmag] = 0" for source in sources.values()]
 
     # M1, then M2, on grids
-    lines += held
-    lines += shifted("gl", "vg", -M1_GATE[0]) + shifted("gh", "vg", M1_GATE[0])
-    lines += shifted("cl", "vc", -M1_DRAIN[0]) + shifted("ch", "vc", M1_DRAIN[0])
-    lines += [f"dc Vgate $gl $gh {M1_GATE[1]:g} Vcasc $cl $ch {M1_DRAIN[1]:g}",
-              "wrdata m1_iv.txt v(sg) v(xsweep.casc) i(vcasc) i(vout)", "alter Vgate dc = $vg", "alter Vcasc dc = $vc"]
-    lines += shifted("sl", "vc", -M2_SOURCE[0]) + shifted("sh", "vc", M2_SOURCE[0])
-    lines += shifted("dl", "supply", -M2_DRAIN[0]) + shifted("dh", "supply", M2_DRAIN[0])
-    lines += [f"dc Vcasc $sl $sh {M2_SOURCE[1]:g} Vout $dl $dh {M2_DRAIN[1]:g}",
-              "wrdata m2_iv.txt v(sout) v(xsweep.casc) i(vout)", "alter Vcasc dc = $vc", "alter Vout dc = $supply"]
+    if part == "ports":
+        lines += held
+        lines += shifted("gl", "vg", -M1_GATE[0]) + shifted("gh", "vg", M1_GATE[0])
+        lines += shifted("cl", "vc", -M1_DRAIN[0]) + shifted("ch", "vc", M1_DRAIN[0])
+        lines += [f"dc Vgate $gl $gh {M1_GATE[1]:g} Vcasc $cl $ch {M1_DRAIN[1]:g}",
+                  "wrdata m1_iv.txt v(sg) v(xsweep.casc) i(vcasc) i(vout)",
+                  "alter Vgate dc = $vg", "alter Vcasc dc = $vc"]
+        lines += shifted("sl", "vc", -M2_SOURCE[0]) + shifted("sh", "vc", M2_SOURCE[0])
+        lines += shifted("dl", "supply", -M2_DRAIN[0]) + shifted("dh", "supply", M2_DRAIN[0])
+        lines += [f"dc Vcasc $sl $sh {M2_SOURCE[1]:g} Vout $dl $dh {M2_DRAIN[1]:g}",
+                  "wrdata m2_iv.txt v(sout) v(xsweep.casc) i(vout)", "alter Vcasc dc = $vc", "alter Vout dc = $supply"]
+        lines += released
 
     # capacitances over the same voltages, at 2.44 GHz
     grids = (("m1", ("vgate", "vg"), ("vcasc", "vc"), CV_M1), ("m2", ("vcasc", "vc"), ("vout", "supply"), CV_M2))
     for name, (first, first_ref), (second, second_ref), (steps1, steps2) in grids:
+        if part != f"cv_{name}":
+            continue
+        lines += held
         for step1 in range(*steps1):
             for step2 in range(*steps2):
                 lines += shifted("x1", first_ref, step1 / 1000) + shifted("x2", second_ref, step2 / 1000)
@@ -190,10 +203,10 @@ def deck(head, netlist, base, npns):
                               f"wrdata cv_{name}_{step1}_{step2}_{drive}.txt {currents}"]
         lines += [f"alter @{source}[acmag] = 0" for source in DRIVES[first] + DRIVES[second]]
         lines += [f"alter {first} dc = ${first_ref}", f"alter {second} dc = ${second_ref}"]
-    lines += released
+        lines += released
 
     # QA at every code
-    for code in CODES:
+    for code in CODES if part == "qa" else ():
         lines += code_bits(code) + operating_point(base)
         lines += [f"wrdata op_code{code:02d}.txt v(vdd) v(silna) v(xsweep.casc) v({base}) v(xsweep.ibias) v({nets['baseb']})"]
         lines += held + shifted("bl", "vb", -QA_BASE[0]) + shifted("bh", "vb", QA_BASE[0])
@@ -212,10 +225,11 @@ def deck(head, netlist, base, npns):
 
 
 def run(head):
-    """Run the sweeps through $SIGNOFF_NETLIST into $SIGNOFF_DIR."""
+    """Run the sweeps through $SIGNOFF_NETLIST into $SIGNOFF_DIR, their parts side by side."""
     netlist = rf.environment("SIGNOFF_NETLIST")
     text = Path(netlist).read_text()
-    rf.simulate("sweep", deck(head, netlist, base_node(text), npn_instances(text)))
+    base, npns = base_node(text), npn_instances(text)
+    rf.simulate_side_by_side({f"sweep_{part}": deck(head, netlist, base, npns, part) for part in PARTS})
     return rf.folder()
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -150,6 +151,17 @@ def simulate(name, text):
     errors = [line for line in log.read_text().splitlines() if re.match(r"\s*error", line, re.I)]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {path.name}: {errors[:3] or result.returncode}")
+
+
+def simulate_side_by_side(decks):
+    """Each deck in its own single-threaded ngspice, all at once; the first failure is raised once all have ended."""
+    if len(decks) == 1:
+        simulate(*next(iter(decks.items())))
+        return
+    with ThreadPoolExecutor(len(decks)) as pool:
+        done = [pool.submit(simulate, name, text) for name, text in decks.items()]
+    for each in done:
+        each.result()
 
 
 def print_figures(figures):

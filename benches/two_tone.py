@@ -33,6 +33,8 @@ RECORD_NS = {"tt": (160, 160), "ss_cold": (210, 260), "ss_hot": (120, 120), "ff_
 # The model's records are longer than every corner's, as a model transient costs a fortieth of one
 # on the extracted core.
 MODEL_RECORD_NS = 260
+# the model's 16 codes run in this many decks side by side
+MODEL_DECKS = 4
 
 # long runs: a read within this of the last read counts as settled
 LONG_TOLERANCE_DB = 0.05
@@ -64,12 +66,16 @@ class Bench:
     def name(self, stem):
         return f"{self.prefix}{stem}"
 
-    def run(self, runs):
-        self.decks += 1
-        self.tones += len(runs)
-        self.nanoseconds += sum(run.record_ns for run in runs)
-        stem = self.name(f"deck{self.decks}")
-        rf.simulate(stem, rf.deck(f"two-tone {stem}", self.head, runs, measure.F1, measure.F2))
+    def run(self, *decks):
+        """Each list of runs as one deck, the decks side by side."""
+        texts = {}
+        for runs in decks:
+            self.decks += 1
+            self.tones += len(runs)
+            self.nanoseconds += sum(run.record_ns for run in runs)
+            stem = self.name(f"deck{self.decks}")
+            texts[stem] = rf.deck(f"two-tone {stem}", self.head, runs, measure.F1, measure.F2)
+        rf.simulate_side_by_side(texts)
 
     def tone(self, stem, code, lin_en, level, record=None):
         amplitude = measure.emf_amplitude(level)
@@ -82,10 +88,11 @@ class Bench:
         return settling.read_settled_file(rf.folder() / f"{self.name(stem)}.txt", level, "v(rfout)")
 
     def read_codes(self, codes, extra=()):
-        """Two-tones of the codes not read yet, with any other runs in the same deck."""
+        """Two-tones of the codes not read yet in one deck, and each other run in a deck of its own beside it."""
         runs = self.code_tones(codes)
-        if runs or extra:
-            self.run(runs + list(extra))
+        decks = ([runs] if runs else []) + [[run] for run in extra]
+        if decks:
+            self.run(*decks)
         self.reads.update({int(run.name[-2:]): self.read(run.name[len(self.prefix):], LEVEL_DBM) for run in runs})
 
     def intercepts(self):
@@ -112,9 +119,12 @@ class Model:
         amplitude = measure.emf_amplitude(LEVEL_DBM)
         runs = [rf.Run(f"{self.prefix}model{code:02d}", code, True, amplitude, amplitude, MODEL_RECORD_NS)
                 for code in CODES]
-        stem = f"{self.prefix}model"
-        rf.simulate(stem, rf.model_deck(f"model two-tone {stem}", self.head, self.params_file, runs, self.codes,
-                                        measure.F1, measure.F2))
+        decks = {}
+        for index in range(MODEL_DECKS):
+            stem = f"{self.prefix}model_deck{index + 1}"
+            decks[stem] = rf.model_deck(f"model two-tone {stem}", self.head, self.params_file,
+                                        runs[index::MODEL_DECKS], self.codes, measure.F1, measure.F2)
+        rf.simulate_side_by_side(decks)
         self.reads = {run.code: settling.read_settled_file(rf.folder() / f"{run.name}.txt", LEVEL_DBM, "v(rfout)")
                       for run in runs}
         return self.intercepts()
@@ -178,7 +188,7 @@ def level_figures(bench, code):
 
 def confirm(bench, pick, full):
     """The model's pick on transistors, its neighbours where NEIGHBOURS asks for them, and at
-    full the other levels, the pair off and the floor, all in one deck where the code holds.
+    full the other levels, the pair off and the floor, each in a deck of its own beside the pick's.
     """
     wanted = trim_search.next_codes({}, CODES, pick) if NEIGHBOURS else [pick]
     bench.read_codes(wanted, level_tones(bench, pick) if full else ())
@@ -197,7 +207,7 @@ def confirm(bench, pick, full):
     figures["im3_balance_db"] = abs(best.iip3_low_dbm - best.iip3_high_dbm)
     if full:
         if code != pick:
-            bench.run(level_tones(bench, code))
+            bench.run(*([run] for run in level_tones(bench, code)))
         more, level_drifts = level_figures(bench, code)
         figures.update(more)
         drifts += level_drifts

@@ -92,16 +92,23 @@ bench writes the parameters to ``model_params.sp`` and the input stage's coeffic
 (M1 and QA with casc held, g0 to g5) to ``coefficients.csv`` beside its runs. The sweeps took 66
 s at tt in CI (Cost in CI).
 
+The sweeps run as four decks side by side, each from the core's own operating point at the reset
+code: the admittances with the M1 and M2 grids, QA at every code, and each of the two
+capacitance grids. The capacitance grids hold 396 AC runs, each with an operating point of its
+own, and took 31 of the single deck's 50 s (``signoff sim`` of ``iip3`` at tt on commit 714b076,
+extracted core, nothing else of the bench's running).
+
 The trim search
 ---------------
 
-The ``iip3`` bench runs the model's two-tone at -30 dBm per tone for all 16 codes in one deck,
-each on a 260 ns record with the settling check of ``doc/settling.rst``. The model's transient
-costs 0.015 to 0.022 s per ns, a thirtieth to a fortieth of the extracted core's, so its records
-are longer than every corner's. The model's best code goes to transistors at this corner, with
-its own settling check, and at tt with the -35 and -25 dBm levels, the pair off and the floor in
-the same deck. The bench prints the map (``model_code_NN_dbm``), the pick (``model_code``),
-``best_code``, ``best_dbm``, ``model_dbm`` and ``model_error_db``.
+The ``iip3`` bench runs the model's two-tone at -30 dBm per tone for all 16 codes in four decks
+side by side, each on a 260 ns record with the settling check of ``doc/settling.rst``. The
+model's transient costs 0.015 to 0.022 s per ns, a thirtieth to a fortieth of the extracted
+core's, so its records are longer than every corner's. The model's best code goes to transistors
+at this corner, with its own settling check. At tt the -35 and -25 dBm levels, the pair off and
+the floor run at the same time, each in a deck of its own beside the pick's, so the five
+two-tones take about as long as one. The bench prints the map (``model_code_NN_dbm``), the pick
+(``model_code``), ``best_code``, ``best_dbm``, ``model_dbm`` and ``model_error_db``.
 
 ``iip3_held`` runs the sweeps and the model's map at 27 C and 1.2 V of the corner's process,
 takes its pick, and reads that code on transistors at the corner (``held_dbm``). It runs no
