@@ -18,17 +18,22 @@ XLSA tap 0 coil l=0.234n
 Vout out 0 {vdd}
 
 * trim pins, each driven through 1 kohm
-* The selects are 0 or 1 and the E sources scale them to vdd, so alter needs no supply value.
+* Vcode steps through the states in one dc sweep, so that each point starts from the solution of
+* the last: 16 is the pair off at full code, then codes 15 down to 0. Code 0, with QA at almost
+* no current, needs gmin stepping, which costs least when it comes last.
+* The selects are 0 or 1 and the E sources scale them to vdd.
+Vcode code 0 0
+Bcode n 0 v=min(floor(v(code) + 0.5), 15)
+Bsel0 sel0 0 v=v(n) - 2*floor(v(n)/2)
+Bsel1 sel1 0 v=floor(v(n)/2) - 2*floor(v(n)/4)
+Bsel2 sel2 0 v=floor(v(n)/4) - 2*floor(v(n)/8)
+Bsel3 sel3 0 v=floor(v(n)/8)
+Bselen selen 0 v=v(code) < 15.5 ? 1 : 0
 Esel0 d0 0 sel0 0 {vdd}
 Esel1 d1 0 sel1 0 {vdd}
 Esel2 d2 0 sel2 0 {vdd}
 Esel3 d3 0 sel3 0 {vdd}
 Eselen den 0 selen 0 {vdd}
-Vsel0 sel0 0 0
-Vsel1 sel1 0 0
-Vsel2 sel2 0 0
-Vsel3 sel3 0 0
-Vselen selen 0 1
 Rt0 d0 t0 1k
 Rt1 d1 t1 1k
 Rt2 d2 t2 1k
@@ -39,27 +44,15 @@ Rlen den lin_en 1k
 set num_threads=1
 save vout#branch
 
-* code sweep
-let icq = vector(16)
-let code = 0
-while code < 16
-  let b0 = code % 2
-  let b1 = floor(code / 2) % 2
-  let b2 = floor(code / 4) % 2
-  let b3 = floor(code / 8) % 2
-  alter vsel0 dc = $&b0
-  alter vsel1 dc = $&b1
-  alter vsel2 dc = $&b2
-  alter vsel3 dc = $&b3
-  op
-  let icq[code] = -i(vout)
-  let code = code + 1
+* the pair off, then the code sweep
+dc vcode 16 0 -1
+let isweep = -i(vout)
+let points = length(isweep)
+if points ne 17
+  echo "Error: the code sweep ended after $&points of 17 points"
 end
-
-* pair off at full code
-alter vselen dc = 0
-op
-let ioff = -i(vout)
+let icq = isweep[16,1]
+let ioff = isweep[0]
 
 let lsb = (icq[15] - icq[0]) / 15
 let steps = icq[1,15] - icq[0,14]
