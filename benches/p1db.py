@@ -3,7 +3,6 @@
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd() / "tools"))
@@ -22,6 +21,10 @@ SMALL_RECORD_NS = 60
 # Record lengths in ns for the large levels, from the long run of design/long.toml
 RECORD_NS = {"tt": 80, "ss_cold": 110, "ss_hot": 90, "ff_cold": 80, "ff_hot": 60}
 LONG_LEVELS_DBM = (-40.0, -36.0, -20.0, -14.0, -12.0, -11.0, -10.0, -8.0, -6.0)
+# Each code's levels are shared between two decks of about equal record, and all four decks run
+# side by side, each in its own single-threaded ngspice. This bench is the longest of a corner
+# once the iip3 bench's tones run apart, and would otherwise end the sign-off run alone.
+DECKS_PER_CODE = 2
 LONG_TOLERANCE_DB = 0.02
 LONG_STEP_S = 5e-9
 
@@ -39,6 +42,14 @@ def record_ns(level):
     longest = max(RECORD_NS.values())
     print(f"no record length for '{corner}', taking the longest, {longest} ns", file=sys.stderr)
     return longest
+
+
+def shares(levels, record):
+    """The levels in DECKS_PER_CODE groups of about equal total record, the longest placed first."""
+    groups = [[] for _ in range(DECKS_PER_CODE)]
+    for level in sorted(levels, key=record, reverse=True):
+        min(groups, key=lambda group: sum(record(each) for each in group)).append(level)
+    return [sorted(group) for group in groups if group]
 
 
 def tone(code, level):
@@ -64,18 +75,17 @@ def main(argv=None):
                         help="outside CI: more levels on records of NS ns, and where each gain settles")
     args = parser.parse_args(argv)
     levels = LONG_LEVELS_DBM if args.long else LEVELS_DBM
-    decks = {code: rf.deck("single tone level sweep", rf.header(),
-                           [rf.Run(name(code, level), code, True, measure.emf_amplitude(level), 0.0,
-                                   args.long or record_ns(level)) for level in levels],
-                           FREQUENCY, measure.F2)
-             for code in CODES}
+    records = {level: args.long or record_ns(level) for level in levels}
+    head = rf.header()
+    decks = {}
+    for code in CODES:
+        for index, group in enumerate(shares(levels, records.get)):
+            runs = [rf.Run(name(code, level), code, True, measure.emf_amplitude(level), 0.0, records[level])
+                    for level in group]
+            decks[f"p1db_code{code:02d}_{index + 1}"] = rf.deck("single tone level sweep", head, runs,
+                                                                FREQUENCY, measure.F2)
     try:
-        # The two codes run side by side, each in its own single-threaded ngspice, because this
-        # bench is the longest of a corner and would otherwise end the sign-off run alone.
-        with ThreadPoolExecutor(len(decks)) as pool:
-            done = [pool.submit(rf.simulate, f"p1db_code{code:02d}", text) for code, text in decks.items()]
-        for each in done:
-            each.result()
+        rf.simulate_side_by_side(decks)
         results = {code: compression_of(code, levels) for code in CODES}
         figures = {"ip1db_dbm": min(point for point, _, _ in results.values())}
         for code, (point, small_signal, _) in results.items():
