@@ -16,7 +16,9 @@ Rt2 vdd t2 1k
 Rt3 vdd t3 1k
 Ren vdd lin_en 1k
 
-XIP rfin rfout t0 t1 t2 t3 lin_en vdd 0 arete_lna
+* en high through its pin resistor
+Renable vdd en 1k
+XIP rfin rfout t0 t1 t2 t3 lin_en en vdd 0 arete_lna
 * the mixer has its own supply, so its current stays out of the figure
 Vmix vmix 0 {vdd}
 XMIX rfout vmix 0 mixer_load

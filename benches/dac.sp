@@ -6,7 +6,8 @@
 Vdd vdd 0 {vdd}
 
 * reference, its LNA output held at MB's level
-XREF ilna_ref idac vdd 0 bias_ref
+XREF ilna_ref idac en vdd 0 bias_ref
+Renable vdd en 1k
 Vilna ilna_ref 0 0.74
 
 * The core's ilna is grounded, so M1 and MB are off and the current into out through the

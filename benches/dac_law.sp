@@ -6,7 +6,8 @@
 Vdd vdd 0 {vdd}
 
 * reference into the core's MB and DAC, idac sensed
-XREF ilna idac_ref vdd 0 bias_ref
+XREF ilna idac_ref en vdd 0 bias_ref
+Renable vdd en 1k
 Vsense idac_ref idac 0
 
 * the drawn core with the DAC at the reset code 1_1000, cascode drain at vdd

@@ -129,7 +129,8 @@ def deck(head, netlist, base, npns):
         "Vs ss 0 dc 0 ac 0",
         # the npn pair's tap is held with s, so QA's polynomials are in v_be about the same point
         "XSWEEP sg ss ss sout silna sidac st0 st1 st2 st3 slin vdd 0 active_core",
-        "XSWREF silna sidac vdd 0 bias_ref",
+        "XSWREF silna sidac sen vdd 0 bias_ref",
+        "Vsen sen 0 {vdd}",
         "Vslin slin 0 {vdd}",
         # casc and QA's base are held through 1 mohm, or released at 1 Tohm, and through
         # 1 H, so that the AC runs drive them through their 1 uF alone

@@ -27,7 +27,7 @@ def deck(nodeset, output):
     lines += ["Vdd vdd 0 {vdd}", "Rsrc 0 rfin 50"]
     for pin, level in (("t0", "0"), ("t1", "0"), ("t2", "0"), ("t3", "0"), ("lin_en", "{vdd}")):
         lines += [f"V{pin} {pin}s 0 {level}", f"R{pin} {pin}s {pin} 1k"]
-    lines += ["XIP rfin rfout t0 t1 t2 t3 lin_en vdd 0 arete_lna", "XMIX rfout vdd 0 mixer_load"]
+    lines += ["Renable vdd en 1k", "XIP rfin rfout t0 t1 t2 t3 lin_en en vdd 0 arete_lna", "XMIX rfout vdd 0 mixer_load"]
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.12g}" for node, value in nodeset.items()))
     lines += [".control", "op", f"print all > {output}", ".endc", ".end", ""]

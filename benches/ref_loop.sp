@@ -5,7 +5,8 @@ Vdd vdd 0 {vdd}
 
 * reference, its outputs held at MB's level and near the DAC diode's
 * Plain sources keep the npn pair out of the sweep, where it stalls at zero current in the cold.
-XREF ilna idac vdd 0 bias_ref
+XREF ilna idac en vdd 0 bias_ref
+Renable vdd en 1k
 Vilna ilna 0 0.74
 Vidac idac 0 0.6
 

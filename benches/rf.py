@@ -91,7 +91,7 @@ def deck(title, head, runs, f1, f2):
     for pin in ("t0", "t1", "t2", "t3", "lin_en"):
         lines += [f"V{pin} {pin}s 0 0", f"R{pin} {pin}s {pin} 1k"]
     lines += [
-        "XIP rfin rfout t0 t1 t2 t3 lin_en vdd 0 arete_lna",
+        "Renable vdd en 1k", "XIP rfin rfout t0 t1 t2 t3 lin_en en vdd 0 arete_lna",
         "XMIX rfout vdd 0 mixer_load",
         ".control",
         "set wr_singlescale",

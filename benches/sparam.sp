@@ -20,7 +20,9 @@ Rt2 t2s t2 1k
 Rt3 t3s t3 1k
 Ren ens lin_en 1k
 
-XIP rfin rfout t0 t1 t2 t3 lin_en vdd 0 arete_lna
+* en high through its pin resistor
+Renable vdd en 1k
+XIP rfin rfout t0 t1 t2 t3 lin_en en vdd 0 arete_lna
 
 .control
 set wr_singlescale

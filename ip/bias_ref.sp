@@ -1,5 +1,5 @@
 * bias_ref: constant-gm reference with start-up, LNA output and a DAC reference with its own temperature law
-.subckt bias_ref ilna idac vdd vss
+.subckt bias_ref ilna idac en vdd vss
 
 * NMOS pair, 1:4
 * W/L of 1 keeps XMN1 in strong inversion at 10 uA, long L for matching
@@ -44,14 +44,15 @@ XMSTART nbias sense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 * about 2 uA, several times what the stack draws
 XMSENSE sense pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * 80 um of minimum-width channel, 0.3 uA at tt and under 0.6 uA at ff, 1.32 V, -40 C
-XMPD1 sense vdd stack1 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD2 stack1 vdd stack2 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD3 stack2 vdd stack3 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD4 stack3 vdd stack4 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD5 stack4 vdd stack5 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD6 stack5 vdd stack6 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD7 stack6 vdd stack7 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD8 stack7 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* The stack's gates follow en, so power-down cuts its path.
+XMPD1 sense en stack1 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD2 stack1 en stack2 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD3 stack2 en stack3 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD4 stack3 en stack4 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD5 stack4 en stack5 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD6 stack5 en stack6 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD7 stack6 en stack7 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD8 stack7 en vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * rising reference
 * The core again, at four times its NMOS area and with W/L of 10 for the PMOS, because the
@@ -88,4 +89,20 @@ XMSTART3 nflat sense2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XMSENSE2 sense3 prise vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMSENSE3 sense2 pflat sense3 vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMPULL2 sense2 nbias vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+
+* power-down
+* en low turns both cores' mirrors off and holds both start-ups off. The clamp keeps ilna at
+* vss, because MB, a diode, would turn XMOUT's leakage into a gate voltage that M1 copies.
+XINVN en_n en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XINVP en_n en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMOFFP pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOFFN nbias en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMHOLD sense en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 1 kohm in triode holds ilna within a millivolt of vss under XMOUT's leakage at ff_hot
+XMCLAMP ilna en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMOFFRP prise en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOFFRN nrise en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMOFFFP pflat en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOFFFN nflat en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMHOLD2 sense2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends bias_ref
