@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam iip3 iip3_held p1db power startup dac function logic flow
 SIM := build/signoff/arete_linear.sim
-GDS := build/gds/active_core.gds
+DRAWN := active_core
 COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi
 
@@ -20,6 +20,7 @@ requirements:
 netlists:
 	python3 ip/trim_dac.py
 
+# each drawn cell's GDS in build/gds and its LEF abstract in build/lef
 layout: netlists
 	python3 layout/core.py
 
@@ -32,7 +33,9 @@ $(MODEL): model/arete_lna.va
 	openvaf model/arete_lna.va -o $@
 
 rules: layout
-	python3 layout/rules.py $(GDS) --top active_core
+	@for cell in $(DRAWN); do \
+	  echo "--- $$cell"; python3 layout/rules.py build/gds/$$cell.gds --top $$cell || exit 1; \
+	done
 
 # the trim register as the function bench's d_cosim loads it
 cosim: $(COSIM)
