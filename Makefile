@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam iip3 iip3_held p1db power startup dac function logic flow
 SIM := build/signoff/arete_linear.sim
-DRAWN := active_core
+DRAWN := active_core lna_match
 COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi
 
@@ -23,6 +23,7 @@ netlists:
 # each drawn cell's GDS in build/gds and its LEF abstract in build/lef
 layout: netlists
 	python3 layout/core.py
+	python3 layout/lna_match.py
 
 # the Verilog-A model of the iip3 benches, compiled with OpenVAF
 model: $(MODEL)
