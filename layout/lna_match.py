@@ -98,7 +98,7 @@ def main():
     label(6, rfin, 0.5, cin_top.cy)
     label(5, gin, gin_tab.cx, height - 0.5)
     label(6, out, out_tab.cx, height - 0.5)
-    label(5, rfout, width - 0.5, rfout_tab.cy)
+    label(5, rfout, width - 6.0, rfout_tab.cy)
     label(6, vdd, 0.5, vdd_rail.cy)
     label(5, vss, 0.5, vss_rail.cy)
 
