@@ -2,7 +2,6 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam iip3 iip3_held p1db power pd startup dac function logic flow
-SIM := build/signoff/arete_linear.sim
 DRAWN := active_core lna_match
 COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi
@@ -52,13 +51,11 @@ logic:
 flow:
 	signoff sim signoff/arete_linear.toml flow
 
-# every bench at the typical corner, then one table of their rows
+# every bench at the typical corner in one run, side by side, then the table of their rows
+RESULTS := build/results
 results: requirements layout model $(COSIM)
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/arete_linear.toml $$bench --corner tt || exit 1; \
-	done
-	@echo; head -2 $(SIM).ac/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 $(SIM).$$bench/spec/table.md; done
+	signoff sim signoff/arete_linear.toml $(BENCHES) --corner tt -j $$(nproc) --out $(RESULTS)
+	@echo; cat $(RESULTS)/spec/table.md
 
 test: requirements pytest rules signoff
 

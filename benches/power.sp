@@ -1,4 +1,4 @@
-power: supply power after power-up at code 15, pair on, no signal
+power: supply power after power-up at code 15, pair on and pair off, no signal
 .include ../ip/active_core.sp
 .include ../ip/bias_ref.sp
 .include ../ip/lna_match.sp
@@ -14,7 +14,10 @@ Rt0 vdd t0 1k
 Rt1 vdd t1 1k
 Rt2 vdd t2 1k
 Rt3 vdd t3 1k
-Ren vdd lin_en 1k
+* lin_en follows the supply, or stays low for the pair-off run
+Vpair pair 0 1
+Blin lin_drive 0 v=v(vdd)*v(pair)
+Rlin lin_drive lin_en 1k
 
 * en high through its pin resistor
 Renable vdd en 1k
@@ -31,5 +34,14 @@ meas tran v_ilna avg v(xip.ilna) from=1.8u to=2u
 let supply_mw = -1e3*supply_a*v(vdd)[length(v(vdd))-1]
 echo "supply_mw = $&supply_mw"
 echo "v_ilna = $&v_ilna"
+
+* pair off, for the modes table
+alter vpair dc = 0
+tran 1n 2u 0 1n uic
+meas tran pair_off_a avg i(Vdd) from=1.8u to=2u
+let supply_ma = -1e3*tran1.supply_a
+let pair_off_ma = -1e3*pair_off_a
+echo "supply_ma = $&supply_ma"
+echo "pair_off_ma = $&pair_off_ma"
 .endc
 .end
