@@ -272,3 +272,24 @@ Held-code aim at the hot corners
    best code lie within 0.11 dB of each other, so the shortfall is not an imbalance of the
    sidebands, and no law of the DAC's current can lift the held code above the best code. The
    row stays pending with its best figure.
+
+A start-up that waits on its stack after en
+   In power-down the start-up's sense node is held at vdd, so when ``en`` rises the weak stack
+   has to pull it down before XMSTART conducts, and the core began to conduct only about 150 ns
+   after ``en`` at tt. Holding sense low instead, with a switch in XMSTART's supply, brought
+   ``ilna`` within 1 % at 406 ns in place of 451 ns, because the slow part is XMOUT's gate on
+   ``pbias``, not the stack. The same change stopped the 1 ms supply ramp at ss_cold with a
+   time step too small in QA (``signoff sim`` of ``startup`` on the schematic, tree of
+   eeab491 with the change), so it was taken out. Turn-on is read from the gain in the
+   ``function`` bench and reads 367 ns at tt and 527 ns at ss_hot on the schematic.
+
+The pair's bias after en
+   The DAC reference's output is three rising cores less two flat ones, so each core must
+   settle to about 0.2 % before the difference is within 1 %. Its long devices (PMOS 40/4 um,
+   NMOS 8/8 um) give each core a node time constant of about 30 ns, and QA's bias reached 1 %
+   of its final value 1204 to 1586 ns after ``en`` on the schematic (``pair_on_ns`` of the
+   ``startup`` bench on the tree of eeab491), against 273 to 628 ns for ``ilna``. QA's bias
+   barely moves the gain, so the turn-on row reads the gain, the measure the plan names first.
+   Making the cores faster would shrink their devices and raise the law's mismatch, so the
+   pair's time is printed and given in the datasheet, and the IIP3 of the first 1.6 us after
+   ``en`` is not specified.
