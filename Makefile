@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam iip3 iip3_held p1db power pd startup dac function logic flow
 SIM := build/signoff/arete_linear.sim
-DRAWN := active_core lna_match
+DRAWN := active_core lna_match bias_ref
 COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi
 
@@ -24,6 +24,7 @@ netlists:
 layout: netlists
 	python3 layout/core.py
 	python3 layout/lna_match.py
+	python3 layout/bias_ref.py
 
 # the Verilog-A model of the iip3 benches, compiled with OpenVAF
 model: $(MODEL)

@@ -19,6 +19,8 @@ XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
 * LNA bias output
 * 36 times XMP2 for the 360 uA that MB needs (size.py), at XMP2's current density
+* Fingers of 10 um as XMP2's. Wider ones would cut the extracted device count, but the kit's
+* PMOS model loses current per micron above about 12 um a finger (at 90 um XMOUT gave 0.4 uA).
 XMOUT ilna pbias vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72
 
 * DAC reference output
