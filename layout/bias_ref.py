@@ -223,6 +223,36 @@ def build_slots(row, devices, cells):
 
 # Rows
 
+def mirror_gates(devices):
+    """{net: 0 for an NMOS mirror's gate, 2 for a PMOS one's}, read from the diode-connected devices."""
+    found = {}
+    for nodes, model, values in devices.values():
+        if model in MOS and nodes[0] == nodes[1]:
+            found[nodes[1]] = 0 if MOS[model][0] == "nmos" else 2
+    return found
+
+
+def arrange(nets, devices):
+    """Nets in the order of tracks, trunks and lanes: each NMOS mirror gate followed by a quiet net
+    (vss, a resistor's node, ilna or idac), the other nets, the PMOS mirror gates, then vdd.
+
+    While the supply ramps a PMOS gate follows vdd, and the DAC reference's nodes swing once it
+    starts. Beside the main core's nbias, 29 fF from pbias, and then 40 fF from pbias, vdd and the
+    DAC reference's gates, started the reference without its start-up circuit."""
+    gates = mirror_gates(devices)
+    ends = {net for nodes, model, _ in devices.values() if model in RESISTORS for net in nodes[:2]}
+    quiet = lambda net: net == "vss" or net in ends or net in ("ilna", "idac")
+    low = sorted(net for net in nets if gates.get(net) == 0)
+    high = sorted(net for net in nets if gates.get(net) == 2)
+    rest = sorted((net for net in nets if net not in gates and net != "vdd"), key=lambda net: (not quiet(net), net))
+    order = []
+    for net in low:
+        order.append(net)
+        if rest and quiet(rest[0]):
+            order.append(rest.pop(0))
+    return order + rest + high + (["vdd"] if "vdd" in nets else [])
+
+
 class Row:
     """Devices in a line over a channel of tracks, one a net, into which every terminal drops on Metal3."""
 
@@ -238,7 +268,11 @@ class Row:
         for slot in slots:
             if slot.kind == "dummy":
                 slot.nets = dict.fromkeys("dgs", self.rail)
-        self.nets = sorted({self.rail} | {net for slot in slots for net in slot.nets.values()})
+        # A row with an NMOS mirror gate and no vss gets a vss track with no drop, as a shield.
+        nets = {net for slot in slots for net in slot.nets.values()} | {self.rail}
+        low = any(mirror_gates(devices).get(net) == 0 for net in nets)
+        self.shield = "vss" if low and "vss" not in nets else None
+        self.nets = arrange(nets | ({"vss"} if low else set()), devices)
         self.drops = defaultdict(list)
         self.tracks = {}
 
@@ -418,9 +452,8 @@ def main():
         if port not in sides_of:
             raise ValueError(f"the port {port} reaches no device")
     trunked = {net for net, sides in sides_of.items() if len(sides) > 1 or net in ports}
-    trunks = {side: sorted((net for net in trunked if side in sides_of[net]), key=lambda net: (net in RAILS, net))
-              for side in columns}
-    lanes = sorted(net for net in trunked if net not in RAILS and (len(set(sides_of[net])) > 1 or net in PORT_EDGES))
+    trunks = {side: arrange({net for net in trunked if side in sides_of[net]}, devices) for side in columns}
+    lanes = arrange({net for net in trunked if net not in RAILS and (len(set(sides_of[net])) > 1 or net in PORT_EDGES)}, devices)[::-1]
 
     # x: left column, its trunks, the right column's trunks, the right column
     widths = {side: max(row.width() for row in rows) for side, rows in columns.items()}
@@ -447,6 +480,8 @@ def main():
         for row in rows:
             for net, y in row.tracks.items():
                 xs, half = row.drops[net], track_width(net) / 2
+                if net == row.shield:
+                    xs = [x for name in row.nets if name in row.drops and mirror_gates(devices).get(name) == 0 for x in row.drops[name]]
                 if not xs:
                     raise ValueError(f"{net} has a track and no drop")
                 x0, x1 = min(xs) - WIRE / 2, max(xs) + WIRE / 2
