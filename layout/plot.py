@@ -27,6 +27,10 @@ view.set_config("text-visible", "true")
 hidden = {14, 7, 111, 28, 40, 51, 52, 63, 26, 32, 99, 24, 128, 129, 189, 36}
 if name == "active_core":
     hidden |= {126, 125}
+
+# The bias reference's resistors are drawn by their bodies, which nothing else hides there.
+if name == "bias_ref":
+    hidden -= {128}
 layer = view.begin_layers()
 while not layer.at_end():
     properties = layer.current()
