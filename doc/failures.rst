@@ -272,3 +272,32 @@ Held-code aim at the hot corners
    best code lie within 0.11 dB of each other, so the shortfall is not an imbalance of the
    sidebands, and no law of the DAC's current can lift the held code above the best code. The
    row stays pending with its best figure.
+
+LNA bias output drawn with wide fingers
+   To cut the extracted netlist's device count, XMOUT was drawn as eight fingers of 90 um. The
+   ``startup`` bench's operating point at tt then read 0.43 uA at ``ilna`` in place of 360 uA,
+   with the bias reference extracted and on the schematic alike (``signoff sim`` of
+   ``startup`` through ``signoff/bias_ref.toml`` on a tree that was not committed). The kit's
+   PMOS model loses current per micron above about 12 um a finger. A single finger at L 0.5 um
+   and V_SG 0.41 V carries 0.51 uA/um at 10 um, 0.49 at 15 um, 0.27 at 20 um and 0.0006 at
+   90 um (a sweep of single ``sg13_lv_pmos`` fingers at tt), and at L 4 um and V_SG 0.45 V it
+   still carries 9 % less at 20 um than at 10 um. XMOUT keeps its 72 fingers of 10 um, so the
+   extracted bias reference holds 149 MOS devices (72 of them XMOUT's and 14 dummies) and 12
+   resistors. The DAC reference's PMOS, 40 um in two fingers, work at 20 um a finger, where
+   the model already reads low, and are left as they were.
+
+Reference started by its own wiring
+   With ``startup_dead`` applied (XMSTART's gate on vdd) and the first layout of the bias
+   reference extracted, ``startup_fast`` read 1.00 at ss_cold, so the fault went uncaught. With
+   the reference on the schematic it read 2.9e-5, and the extracted netlist without its wiring
+   capacitance read 3.4e-5. During the 100 ns ramp ``pbias`` follows vdd, and the tracks of
+   ``nbias`` and ``pbias`` ran side by side, 29 fF apart. With the rail's track moved between
+   them ``nbias`` still saw 40 fF from ramping nets, most of it from the DAC reference's gates
+   (19 fF from ``nflat``). That reference started first through its own wiring and then lifted
+   ``nbias``, and the fault still read 1.00. Every NMOS mirror gate now lies beside a quiet net
+   (vss, a resistor's node, ``ilna`` or ``idac``) in the tracks, trunks and lanes, and ``nbias``
+   couples at most 5.1 fF to any net that ramps. The fault then reads 1.5e-4 at ss_cold, and
+   the clean tree 1.00 (``signoff sim`` of ``startup`` at ss_cold on commit aef9817 and on a
+   copy of it with the patch, through a configuration outside ``signoff/`` that lists the core
+   and the bias reference with their layouts). The DAC reference still starts on the 100 ns
+   ramp through its wiring before the core runs (``dac_fast_ratio`` 0.9999 under the fault).
