@@ -236,12 +236,14 @@ def arrange(nets, devices):
     """Nets in the order of tracks, trunks and lanes: each NMOS mirror gate followed by a quiet net
     (vss, a resistor's node, ilna or idac), the other nets, the PMOS mirror gates, then vdd.
 
-    While the supply ramps a PMOS gate follows vdd, and the DAC reference's nodes swing once it
-    starts. Beside the main core's nbias, 29 fF from pbias, and then 40 fF from pbias, vdd and the
-    DAC reference's gates, started the reference without its start-up circuit."""
+    While the supply ramps, a PMOS gate follows vdd and the DAC reference's gates swing as it
+    starts. Beside nbias they started the main core without its start-up circuit."""
     gates = mirror_gates(devices)
     ends = {net for nodes, model, _ in devices.values() if model in RESISTORS for net in nodes[:2]}
-    quiet = lambda net: net == "vss" or net in ends or net in ("ilna", "idac")
+
+    def quiet(net):
+        return net == "vss" or net in ends or net in ("ilna", "idac")
+
     low = sorted(net for net in nets if gates.get(net) == 0)
     high = sorted(net for net in nets if gates.get(net) == 2)
     rest = sorted((net for net in nets if net not in gates and net != "vdd"), key=lambda net: (not quiet(net), net))
@@ -475,13 +477,14 @@ def main():
         tops[side] = y
 
     # tracks, each to its trunk where it has one
+    gates = mirror_gates(devices)
     junctions = defaultdict(list)
     for side, rows in columns.items():
         for row in rows:
             for net, y in row.tracks.items():
                 xs, half = row.drops[net], track_width(net) / 2
                 if net == row.shield:
-                    xs = [x for name in row.nets if name in row.drops and mirror_gates(devices).get(name) == 0 for x in row.drops[name]]
+                    xs = [x for name in row.nets if gates.get(name) == 0 for x in row.drops[name]]
                 if not xs:
                     raise ValueError(f"{net} has a track and no drop")
                 x0, x1 = min(xs) - WIRE / 2, max(xs) + WIRE / 2
