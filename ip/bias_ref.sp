@@ -13,15 +13,15 @@ XMN2D pbias nbias degen vss sg13_lv_nmos w=4u l=4u ng=1
 XR1 degen vss vss rppd w=1u l=50u
 
 * PMOS mirror
-* 0.5 uA per um keeps the PMOS near weak inversion, for a low VDSsat at ilna
-XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+* One finger each, so that XMOUT needs few. Every finger is a device in each extracted
+* two-tone, and the kit's PMOS model fails on fingers much over 10 um.
+XMP1 nbias pbias vdd vdd sg13_lv_pmos w=9.9u l=0.5u ng=1
+XMP2 pbias pbias vdd vdd sg13_lv_pmos w=9.9u l=0.5u ng=1
 
 * LNA bias output
-* 36 times XMP2 for the 360 uA that MB needs (size.py), at XMP2's current density
-* Fingers of 10 um as XMP2's. Wider ones would cut the extracted device count, but the kit's
-* PMOS model loses current per micron above about 12 um a finger (at 90 um XMOUT gave 0.4 uA).
-XMOUT ilna pbias vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72
+* 36 times XMP2 for the 360 uA that MB needs (size.py), and one finger more, because its drain
+* sits 0.1 V below XMP2's at tt and that cost 2 % of M1's current
+XMOUT ilna pbias vdd vdd sg13_lv_pmos w=366.3u l=0.5u ng=37
 
 * DAC reference output
 * Three copies of XMP6 feed diff and two copies of XMN3 draw from it, so XMDIFF carries
@@ -44,7 +44,7 @@ XMDAC idac diff vss vss sg13_lv_nmos w=4.8u l=12u ng=1
 * sense to vdd and XMSTART turns off, leaving only the pull-down stack's current.
 XMSTART nbias sense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 * about 2 uA, several times what the stack draws
-XMSENSE sense pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMSENSE sense pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 * 80 um of minimum-width channel, 0.3 uA at tt and under 0.6 uA at ff, 1.32 V, -40 C
 * The stack's gates follow en, so power-down cuts its path.
 XMPD1 sense en stack1 vss sg13_lv_nmos w=0.15u l=10u ng=1
