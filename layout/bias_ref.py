@@ -12,10 +12,11 @@ from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "ip" / "bias_ref.sp"
 
-# Rows of each column, top to bottom. On the left the start-up stack sits over the DAC reference,
-# the LNA output and the core; on the right the rest of the start-up and power-down sits over the
-# resistors. A device listed once is drawn whole, one listed as often as it has fingers is drawn
-# finger by finger in the listed places. D is a dummy the size of its neighbour, T a tie.
+# Rows of each column, top to bottom. On the left the start-up stack sits over the DAC reference
+# and the core, with the LNA output beside the core's PMOS mirror; on the right the rest of the
+# start-up and power-down sits over the resistors. A device listed once is drawn whole, one listed
+# as often as it has fingers is drawn finger by finger in the listed places. T is a tie, and D a
+# dummy gate the size of the nearest device between the same ties.
 LEFT = [
     ["T", "XMPD1", "XMPD2", "XMPD3", "XMPD4", "T"],
     ["T", "XMPD5", "XMPD6", "XMPD7", "XMPD8", "T"],
@@ -24,8 +25,7 @@ LEFT = [
     ["T", "D", "XMSUB1", "XMN4A", "XMN4B", "XMN3", "XMN4C", "XMN4D", "XMSUB2", "D", "T"],
     ["T", "D", "XMADD1", "XMADD2", "XMADD3", "XMP5", "XMP6", "T", "XMP6", "XMP5", "XMADD3", "XMADD2", "XMADD1", "D", "T"],
     ["T", "D", "XMN6A", "XMN6B", "XMN5", "XMN6C", "XMN6D", "D", "T"],
-    ["T", "XMOUT", "T"],
-    ["T", "D", "XMP1", "XMP2", "XMP2", "XMP1", "D", "T"],
+    ["T", "D", "XMP1", "XMP2", "D", "T", "XMOUT", "T"],
     ["T", "D", "XMN2A", "XMN2B", "XMN1", "XMN2C", "XMN2D", "D", "T"],
 ]
 RIGHT = [
@@ -202,14 +202,25 @@ def plan_slot(slot, devices):
     slot.right = snap(max(active.x1, max(sources + drains) + WIRE / 2, span[1]) - active.x0)
 
 
+def guarded(row, index):
+    """The device that the dummy at index stands beside: the nearest one on its right before a
+    tie, or else on its left."""
+    for side in (row[index + 1:], row[:index][::-1]):
+        for name in side:
+            if name == "T":
+                break
+            if name != "D":
+                return name
+    raise ValueError(f"the dummy at {index} in {row} stands beside no device")
+
+
 def build_slots(row, devices, cells):
     slots = []
     for index, name in enumerate(row):
         if name == "T":
             slots.append(Slot("tie"))
         elif name == "D":
-            neighbour = next(other for other in row[index + 1:] + row[:index][::-1] if other not in ("T", "D"))
-            slots.append(Slot("dummy", cell=cells[neighbour]))
+            slots.append(Slot("dummy", cell=cells[guarded(row, index)]))
         else:
             nodes, model, values = devices[name]
             if model in MOS:
@@ -269,7 +280,7 @@ class Row:
         self.rail = "vdd" if self.kind == "pmos" else "vss"
         for slot in slots:
             if slot.kind == "dummy":
-                slot.nets = dict.fromkeys("dgs", self.rail)
+                slot.nets = {"g": self.rail}
         # A row with an NMOS mirror gate and no vss gets a vss track with no drop, as a shield.
         nets = {net for slot in slots for net in slot.nets.values()} | {self.rail}
         low = any(mirror_gates(devices).get(net) == 0 for net in nets)
@@ -372,6 +383,23 @@ def draw_mos(row, slot, base):
     return active, snap(active.y1 + (1.40 if short else 0.0))
 
 
+def draw_dummy(row, slot, base):
+    """The gates of the device beside it, in the same place on field oxide and tied to the rail.
+
+    With no diffusion under its poly the dummy is no transistor, so the extracted netlist holds one
+    MOS fewer for each. The end device keeps the poly beside it that the inner ones have. It loses
+    the dummy's diffusion beyond the slot gap, which matters little here, because every device
+    already has a diffusion of its own with the same edges."""
+    shape = probe(slot.cell)
+    device = Placed(slot.cell, slot.x - shape.active.x0, base - shape.active.y0, drawn=False)
+    for gate in device.gates:
+        rect(GATPOLY, gate.x0, gate.y0, gate.x1, gate.y1)
+    bar = gate_contact(device)
+    row.drop(slot.nets["g"], snap(device.active.cx), [(bar.y0, bar.y1)])
+    x0, x1 = gate_span(device)
+    return Box(x0, device.active.y0, x1, device.active.y1)
+
+
 def draw_resistor(row, slot, base, values):
     body = probe(slot.cell).box(POLYRES)
     placed = Placed(slot.cell, slot.x - body.x0, base - body.y0)
@@ -403,6 +431,9 @@ def draw_row(row, x0, y0, devices):
             top, well_end = max(top, box.y1), box.x1
         elif slot.kind == "res":
             top = max(top, draw_resistor(row, slot, base, devices[slot.name][2]))
+        elif slot.kind == "dummy":
+            actives[id(slot)] = draw_dummy(row, slot, base)
+            top, well_end = max(top, actives[id(slot)].y1), max(well_end, snap(slot.x + slot.right))
         else:
             active, reach = draw_mos(row, slot, base)
             actives[id(slot)] = active
@@ -418,7 +449,8 @@ def draw_row(row, x0, y0, devices):
 
     if row.kind == "pmos":
         rect(NWELL, x0 - 0.5, base - 0.5, well_end + 0.5, strip.y1 + 0.4)
-        # one pSD over each run of transistors between ties, since their own would leave gaps
+        # One pSD over each run of transistors and dummies between ties, since their own would
+        # leave gaps. It dopes the dummies' poly as the gates beside them.
         runs = [[]]
         for slot in row.slots:
             if id(slot) in actives:
