@@ -302,10 +302,22 @@ LNA bias output drawn with wide fingers
    PMOS model loses current per micron above about 12 um a finger. A single finger at L 0.5 um
    and V_SG 0.41 V carries 0.51 uA/um at 10 um, 0.49 at 15 um, 0.27 at 20 um and 0.0006 at
    90 um (a sweep of single ``sg13_lv_pmos`` fingers at tt), and at L 4 um and V_SG 0.45 V it
-   still carries 9 % less at 20 um than at 10 um. XMOUT keeps its 72 fingers of 10 um, so the
-   extracted bias reference holds 149 MOS devices (72 of them XMOUT's and 14 dummies) and 12
-   resistors. The DAC reference's PMOS, 40 um in two fingers, work at 20 um a finger, where
-   the model already reads low, and are left as they were.
+   still carries 9 % less at 20 um than at 10 um. The fingers therefore stay near 10 um, and the
+   count comes down through the current density instead. XMP1 and XMP2 now run at 1 uA/um on
+   single fingers of 9.9 um, and XMOUT has 37 fingers in place of 72. The 37th makes up for two
+   changes at tt. XMP2 carries 9.76 uA in place of 9.94 uA, and at its higher V_SG its drain
+   (``pbias``, 0.744 V) sits within 3 mV of XMOUT's (``ilna``, 0.741 V), where it sat 45 mV
+   above before. XMOUT then carries 361.5 uA against 360.4 uA with 72 fingers, and 36 fingers
+   would give about 352 uA. The IP's supply current stays within 0.35 % of the 72-finger design
+   at every corner. These figures come from the ``power`` bench through
+   ``signoff/arete_linear.toml`` (core extracted, bias reference on the schematic) at every
+   corner on commit 3a2800a, whose schematics are those of 09f70d5, and on 52a47e2, with the
+   currents read from copies of the tt decks with a sense source in each mirror's drain. The
+   dummies beside the mirrors are now gates on field oxide, which extract as no transistor. The
+   extracted bias reference holds 98 MOS devices (37 of them XMOUT's) and 12 resistors in place
+   of 149 (72 of them XMOUT's and 14 dummies), in ``signoff run`` of ``signoff/bias_ref.toml`` on
+   commits c8d2b1b and f0ce067. The DAC reference's PMOS, 40 um in two fingers, work at 20 um a
+   finger, where the model already reads low, and are left as they were.
 
 Reference started by its own wiring
    With ``startup_dead`` applied (XMSTART's gate on vdd) and the first layout of the bias
@@ -322,3 +334,7 @@ Reference started by its own wiring
    copy of it with the patch, through a configuration outside ``signoff/`` that lists the core
    and the bias reference with their layouts). The DAC reference still starts on the 100 ns
    ramp through its wiring before the core runs (``dac_fast_ratio`` 0.9999 under the fault).
+   Redrawn for the single-finger mirror, with XMOUT in the mirror's row, ``nbias`` lies beside
+   ``ilna`` and couples at most 4.3 fF to a net that ramps (``pbias``). The fault then reads
+   1.7e-3 at ss_cold and the clean tree 1.00, with ``dac_fast_ratio`` 0.9995 under the fault (the
+   same runs on commit c8d2b1b).
