@@ -19,8 +19,8 @@ XMP1 nbias pbias vdd vdd sg13_lv_pmos w=9.9u l=0.5u ng=1
 XMP2 pbias pbias vdd vdd sg13_lv_pmos w=9.9u l=0.5u ng=1
 
 * LNA bias output
-* 36 times XMP2 for the 360 uA that MB needs (size.py), and one finger more, because its drain
-* sits 0.1 V below XMP2's at tt and that cost 2 % of M1's current
+* 36 times XMP2 for the 360 uA that MB needs (size.py), and one finger more, because 36 gave
+* 2 % less current at tt than the 72 fingers of 10 um at half the density
 XMOUT ilna pbias vdd vdd sg13_lv_pmos w=366.3u l=0.5u ng=37
 
 * DAC reference output
