@@ -1,9 +1,8 @@
 # Arete-Linear: `make` runs every bench at tt and prints the results, `make test` is what CI runs.
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam iip3 iip3_held p1db power startup dac function logic flow
-SIM := build/signoff/arete_linear.sim
-GDS := build/gds/active_core.gds
+BENCHES := ac noise sparam iip3 iip3_held p1db power pd startup dac function logic flow
+DRAWN := active_core lna_match bias_ref
 COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi
 
@@ -20,8 +19,11 @@ requirements:
 netlists:
 	python3 ip/trim_dac.py
 
+# each drawn cell's GDS in build/gds and its LEF abstract in build/lef
 layout: netlists
 	python3 layout/core.py
+	python3 layout/lna_match.py
+	python3 layout/bias_ref.py
 
 # the Verilog-A model of the iip3 benches, compiled with OpenVAF
 model: $(MODEL)
@@ -32,7 +34,9 @@ $(MODEL): model/arete_lna.va
 	openvaf model/arete_lna.va -o $@
 
 rules: layout
-	python3 layout/rules.py $(GDS) --top active_core
+	@for cell in $(DRAWN); do \
+	  echo "--- $$cell"; python3 layout/rules.py build/gds/$$cell.gds --top $$cell || exit 1; \
+	done
 
 # the trim register as the function bench's d_cosim loads it
 cosim: $(COSIM)
@@ -48,13 +52,11 @@ logic:
 flow:
 	signoff sim signoff/arete_linear.toml flow
 
-# every bench at the typical corner, then one table of their rows
+# every bench at the typical corner in one run, side by side, then the table of their rows
+RESULTS := build/results
 results: requirements layout model $(COSIM)
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/arete_linear.toml $$bench --corner tt || exit 1; \
-	done
-	@echo; head -2 $(SIM).ac/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 $(SIM).$$bench/spec/table.md; done
+	signoff sim signoff/arete_linear.toml $(BENCHES) --corner tt -j $$(nproc) --out $(RESULTS)
+	@echo; cat $(RESULTS)/spec/table.md
 
 test: requirements pytest rules signoff
 

@@ -272,3 +272,69 @@ Held-code aim at the hot corners
    best code lie within 0.11 dB of each other, so the shortfall is not an imbalance of the
    sidebands, and no law of the DAC's current can lift the held code above the best code. The
    row stays pending with its best figure.
+
+A start-up that waits on its stack after en
+   In power-down the start-up's sense node is held at vdd, so when ``en`` rises the weak stack
+   has to pull it down before XMSTART conducts, and the core began to conduct only about 150 ns
+   after ``en`` at tt. Holding sense low instead, with a switch in XMSTART's supply, brought
+   ``ilna`` within 1 % at 406 ns in place of 451 ns, because the slow part is XMOUT's gate on
+   ``pbias``, not the stack. The same change stopped the 1 ms supply ramp at ss_cold with a
+   time step too small in QA (``signoff sim`` of ``startup`` on the schematic, tree of
+   eeab491 with the change), so it was taken out. Turn-on is read from the gain in the
+   ``function`` bench and reads 367 ns at tt and 527 ns at ss_hot on the schematic.
+
+The pair's bias after en
+   The DAC reference's output is three rising cores less two flat ones, so each core must
+   settle to about 0.2 % before the difference is within 1 %. Its long devices (PMOS 40/4 um,
+   NMOS 8/8 um) give each core a node time constant of about 30 ns, and QA's bias reached 1 %
+   of its final value 1204 to 1586 ns after ``en`` on the schematic (``pair_on_ns`` of the
+   ``startup`` bench on the tree of eeab491), against 273 to 628 ns for ``ilna``. QA's bias
+   barely moves the gain, so the turn-on row reads the gain, the measure the plan names first.
+   Making the cores faster would shrink their devices and raise the law's mismatch, so the
+   pair's time is printed and given in the datasheet, and the IIP3 of the first 1.6 us after
+   ``en`` is not specified.
+
+LNA bias output drawn with wide fingers
+   To cut the extracted netlist's device count, XMOUT was drawn as eight fingers of 90 um. The
+   ``startup`` bench's operating point at tt then read 0.43 uA at ``ilna`` in place of 360 uA,
+   with the bias reference extracted and on the schematic alike (``signoff sim`` of
+   ``startup`` through ``signoff/bias_ref.toml`` on a tree that was not committed). The kit's
+   PMOS model loses current per micron above about 12 um a finger. A single finger at L 0.5 um
+   and V_SG 0.41 V carries 0.51 uA/um at 10 um, 0.49 at 15 um, 0.27 at 20 um and 0.0006 at
+   90 um (a sweep of single ``sg13_lv_pmos`` fingers at tt), and at L 4 um and V_SG 0.45 V it
+   still carries 9 % less at 20 um than at 10 um. The fingers therefore stay near 10 um, and the
+   count comes down through the current density instead. XMP1 and XMP2 now run at 1 uA/um on
+   single fingers of 9.9 um, and XMOUT has 37 fingers in place of 72. The 37th makes up for two
+   changes at tt. XMP2 carries 9.76 uA in place of 9.94 uA, and at its higher V_SG its drain
+   (``pbias``, 0.744 V) sits within 3 mV of XMOUT's (``ilna``, 0.741 V), where it sat 45 mV
+   above before. XMOUT then carries 361.5 uA against 360.4 uA with 72 fingers, and 36 fingers
+   would give about 352 uA. The IP's supply current stays within 0.35 % of the 72-finger design
+   at every corner. These figures come from the ``power`` bench through
+   ``signoff/arete_linear.toml`` (core extracted, bias reference on the schematic) at every
+   corner on commit 3a2800a, whose schematics are those of 09f70d5, and on 52a47e2, with the
+   currents read from copies of the tt decks with a sense source in each mirror's drain. The
+   dummies beside the mirrors are now gates on field oxide, which extract as no transistor. The
+   extracted bias reference holds 98 MOS devices (37 of them XMOUT's) and 12 resistors in place
+   of 149 (72 of them XMOUT's and 14 dummies), in ``signoff run`` of ``signoff/bias_ref.toml`` on
+   commits c8d2b1b and f0ce067. The DAC reference's PMOS, 40 um in two fingers, work at 20 um a
+   finger, where the model already reads low, and are left as they were.
+
+Reference started by its own wiring
+   With ``startup_dead`` applied (XMSTART's gate on vdd) and the first layout of the bias
+   reference extracted, ``startup_fast`` read 1.00 at ss_cold, so the fault went uncaught. With
+   the reference on the schematic it read 2.9e-5, and the extracted netlist without its wiring
+   capacitance read 3.4e-5. During the 100 ns ramp ``pbias`` follows vdd, and the tracks of
+   ``nbias`` and ``pbias`` ran side by side, 29 fF apart. With the rail's track moved between
+   them ``nbias`` still saw 40 fF from ramping nets, most of it from the DAC reference's gates
+   (19 fF from ``nflat``). That reference started first through its own wiring and then lifted
+   ``nbias``, and the fault still read 1.00. Every NMOS mirror gate now lies beside a quiet net
+   (vss, a resistor's node, ``ilna`` or ``idac``) in the tracks, trunks and lanes, and ``nbias``
+   couples at most 5.1 fF to any net that ramps. The fault then reads 1.5e-4 at ss_cold, and
+   the clean tree 1.00 (``signoff sim`` of ``startup`` at ss_cold on commit aef9817 and on a
+   copy of it with the patch, through a configuration outside ``signoff/`` that lists the core
+   and the bias reference with their layouts). The DAC reference still starts on the 100 ns
+   ramp through its wiring before the core runs (``dac_fast_ratio`` 0.9999 under the fault).
+   Redrawn for the single-finger mirror, with XMOUT in the mirror's row, ``nbias`` lies beside
+   ``ilna`` and couples at most 4.3 fF to a net that ramps (``pbias``). The fault then reads
+   1.7e-3 at ss_cold and the clean tree 1.00, with ``dac_fast_ratio`` 0.9995 under the fault (the
+   same runs on commit c8d2b1b).

@@ -1,5 +1,5 @@
 * bias_ref: constant-gm reference with start-up, LNA output and a DAC reference with its own temperature law
-.subckt bias_ref ilna idac vdd vss
+.subckt bias_ref ilna idac en vdd vss
 
 * NMOS pair, 1:4
 * W/L of 1 keeps XMN1 in strong inversion at 10 uA, long L for matching
@@ -13,13 +13,15 @@ XMN2D pbias nbias degen vss sg13_lv_nmos w=4u l=4u ng=1
 XR1 degen vss vss rppd w=1u l=50u
 
 * PMOS mirror
-* 0.5 uA per um keeps the PMOS near weak inversion, for a low VDSsat at ilna
-XMP1 nbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XMP2 pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+* One finger each, so that XMOUT needs few. Every finger is a device in each extracted
+* two-tone, and the kit's PMOS model fails on fingers much over 10 um.
+XMP1 nbias pbias vdd vdd sg13_lv_pmos w=9.9u l=0.5u ng=1
+XMP2 pbias pbias vdd vdd sg13_lv_pmos w=9.9u l=0.5u ng=1
 
 * LNA bias output
-* 36 times XMP2 for the 360 uA that MB needs (size.py), at XMP2's current density
-XMOUT ilna pbias vdd vdd sg13_lv_pmos w=720u l=0.5u ng=72
+* 36 times XMP2 for the 360 uA that MB needs (size.py), and one finger more, because 36 gave
+* 2 % less current at tt than the 72 fingers of 10 um at half the density
+XMOUT ilna pbias vdd vdd sg13_lv_pmos w=366.3u l=0.5u ng=37
 
 * DAC reference output
 * Three copies of XMP6 feed diff and two copies of XMN3 draw from it, so XMDIFF carries
@@ -42,16 +44,17 @@ XMDAC idac diff vss vss sg13_lv_nmos w=4.8u l=12u ng=1
 * sense to vdd and XMSTART turns off, leaving only the pull-down stack's current.
 XMSTART nbias sense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 * about 2 uA, several times what the stack draws
-XMSENSE sense pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMSENSE sense pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 * 80 um of minimum-width channel, 0.3 uA at tt and under 0.6 uA at ff, 1.32 V, -40 C
-XMPD1 sense vdd stack1 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD2 stack1 vdd stack2 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD3 stack2 vdd stack3 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD4 stack3 vdd stack4 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD5 stack4 vdd stack5 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD6 stack5 vdd stack6 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD7 stack6 vdd stack7 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMPD8 stack7 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* The stack's gates follow en, so power-down cuts its path.
+XMPD1 sense en stack1 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD2 stack1 en stack2 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD3 stack2 en stack3 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD4 stack3 en stack4 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD5 stack4 en stack5 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD6 stack5 en stack6 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD7 stack6 en stack7 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMPD8 stack7 en vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * rising reference
 * The core again, at four times its NMOS area and with W/L of 10 for the PMOS, because the
@@ -88,4 +91,20 @@ XMSTART3 nflat sense2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XMSENSE2 sense3 prise vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMSENSE3 sense2 pflat sense3 vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMPULL2 sense2 nbias vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+
+* power-down
+* en low turns both cores' mirrors off and holds both start-ups off. The clamp keeps ilna at
+* vss, because MB, a diode, would turn XMOUT's leakage into a gate voltage that M1 copies.
+XINVN en_n en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XINVP en_n en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMOFFP pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOFFN nbias en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMHOLD sense en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 1 kohm in triode holds ilna within a millivolt of vss under XMOUT's leakage at ff_hot
+XMCLAMP ilna en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMOFFRP prise en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOFFRN nrise en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMOFFFP pflat en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOFFFN nflat en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMHOLD2 sense2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends bias_ref
