@@ -1,7 +1,7 @@
 # Arete-Linear: `make` runs every bench at tt and prints the results, `make test` is what CI runs.
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam iip3 iip3_held p1db power pd startup dac function logic flow
+BENCHES := ac noise sparam iip3 iip3_held p1db power pd turn_on startup dac function logic flow
 DRAWN := active_core lna_match bias_ref
 COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi

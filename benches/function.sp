@@ -14,8 +14,12 @@ function: the whole IP from power-up in power-down, then en raised, at the reset
 .options method=trap trtol=1
 
 Vdd vdd 0 pwl(0 0 100n {vdd})
-* The tone runs from the end of the supply ramp, so the gain can be followed through turn-on.
-Vemf emf 0 dc 0 sin(0 {tone} 2.44e9 100n)
+* The tone starts at 930 ns, once the bias has settled (settle_ns), 20 ns before the gain's window:
+* the tanks ring up with time constants of 2Q/w, 1.3 ns at the coils' Q of 10, and at tt the gain
+* read 13.992 dB with the tone from 930 ns and from 800 ns alike. The turn_on bench follows the
+* gain through turn-on, because a tone from en on would cost most of this bench's run in both
+* configurations.
+Vemf emf 0 dc 0 sin(0 {tone} 2.44e9 930n)
 Rsrc emf rfin 50
 
 * en from the radio's sequencer, low through the supply ramp and raised at 120 ns
@@ -60,43 +64,24 @@ Bim im 0 v=v(rfout)*sin(2*3.14159265358979*2.44e9*time)
 
 .control
 save v(rfout) v(xip.ilna) v(re) v(im) v(vdd) v(t0) v(t1) v(t2) v(t3) v(lin_en) v(en)
-tran 1n 1.2u uic
-meas tran ilna_final avg v(xip.ilna) from=1.1u to=1.2u
+tran 1n 1u uic
+meas tran ilna_final avg v(xip.ilna) from=0.9u to=1u
 let band = 0.99*ilna_final
 meas tran settle when v(xip.ilna)=band cross=last
-meas tran out_re integ v(re) from=1.15u to=1.2u
-meas tran out_im integ v(im) from=1.15u to=1.2u
+meas tran out_re integ v(re) from=0.95u to=1u
+meas tran out_im integ v(im) from=0.95u to=1u
 let amplitude = 2*sqrt(out_re^2 + out_im^2)/50n
 let gain_db = 20*log10(amplitude/20m)
 let settle_ns = 1e9*settle - 120
 
-* turn-on
-* The gain in windows of 30 periods, back from the end. Turn-on ends with the last window
-* more than 0.5 dB from the final gain.
-let window = 30/2.44e9
-let stop = 1.2e-6
-let turn_on_ns = 0
-let found = 0
-while (found eq 0) and (stop - window > 120e-9)
-  let start = stop - window
-  meas tran win_re integ v(re) from=$&start to=$&stop
-  meas tran win_im integ v(im) from=$&start to=$&stop
-  let win_gain = 20*log10(2*sqrt(win_re^2 + win_im^2)/window/20m)
-  if abs(win_gain - gain_db) > 0.5
-    let found = 1
-    let turn_on_ns = 1e9*stop - 120
-  end
-  let stop = start
-end
-
 * the pins must sit at the reset code 1_1000, or the gain belongs to another code
-meas tran vdd_end find v(vdd) at=1.1u
-meas tran t0_end find v(t0) at=1.1u
-meas tran t1_end find v(t1) at=1.1u
-meas tran t2_end find v(t2) at=1.1u
-meas tran t3_end find v(t3) at=1.1u
-meas tran en_end find v(lin_en) at=1.1u
-meas tran enable_end find v(en) at=1.1u
+meas tran vdd_end find v(vdd) at=0.9u
+meas tran t0_end find v(t0) at=0.9u
+meas tran t1_end find v(t1) at=0.9u
+meas tran t2_end find v(t2) at=0.9u
+meas tran t3_end find v(t3) at=0.9u
+meas tran en_end find v(lin_en) at=0.9u
+meas tran enable_end find v(en) at=0.9u
 let high = 0.9*vdd_end
 let low = 0.1*vdd_end
 let pins_high = (t3_end gt high) and (en_end gt high) and (enable_end gt high)
@@ -106,10 +91,5 @@ if (pins_high and pins_low) eq 0
 end
 echo "gain_db = $&gain_db"
 echo "settle_ns = $&settle_ns"
-if found eq 0
-  echo "Error: the gain never read more than 0.5 dB from its final value, so en did not switch it"
-else
-  echo "turn_on_ns = $&turn_on_ns"
-end
 .endc
 .end

@@ -15,13 +15,13 @@ Design
 
 .. code-block:: text
 
-                        lna_match                       active_core (drawn)
+                        lna_match (drawn)               active_core (drawn)
     rfin --C_IN-- gin --[Lg]-- g ----------------------- M1 gate        M1 drain = casc -- M2 (gate at vdd) -- out
                                |                         s --[0.4 Ls]-- tap --[0.6 Ls]-- vss                    |
                                +--C_C-- QA base          QA collector = casc                vdd --[Ld]-- out, C_T and R_Q on out
                                         QA emitters --R_u-- tap                             out --C_O-- rfout --> mixer gate
-    bias_ref --ilna--> MB (M1 replica, 1:26) --RB--> g
-    bias_ref --idac--> trim_dac (t3..t0, lin_en) --ibias--> QB (QA replica, 1:2) --RBB--> QA base
+    en --> bias_ref (drawn) --ilna--> MB (M1 replica, 1:26) --RB--> g
+           bias_ref (drawn) --idac--> trim_dac (t3..t0, lin_en) --ibias--> QB (QA replica, 1:2) --RBB--> QA base
     trim_reg (clk, rst_n, we, d) --> t3..t0, lin_en
 
 QA sees nearly the same gate-source swing as M1, because its base is coupled to M1's gate and
@@ -45,13 +45,14 @@ temperature.
        resistor RB, the npn pair (QA of two unit emitters, replica QB), the trim DAC
      - extracted from its layout (capacitance)
    * - ``bias_ref``
-     - constant-gm beta multiplier with start-up, the ``ilna`` mirror, and the DAC's reference
-       with its own temperature law and start-up
-     - schematic
+     - constant-gm beta multiplier with start-up, the ``ilna`` mirror, the DAC's reference
+       with its own temperature law and start-up, and the power-down switches with the NMOS
+       that clamps ``ilna`` to vss while ``en`` is low
+     - extracted from its layout (capacitance)
    * - ``lna_match``
      - input DC block C_IN, tank capacitor C_T, de-Q resistor R_Q, output coupling C_O, supply
        bypass
-     - schematic
+     - extracted from its layout (capacitance)
    * - coils
      - Lg 7.30 nH, Ls 0.39 nH (tapped 0.156 nH below ``s``) and Ld 2 nH, each with a series
        resistance for Q = 10 at 2.44 GHz, outside the drawn core
@@ -81,6 +82,10 @@ Ports
    * - ``lin_en``
      - in
      - high turns the npn pair on, low turns the DAC off
+   * - ``en``
+     - in
+     - high is on, low is power-down. It comes from the radio's sequencer, not from the trim
+       register, and the benches drive it through 1 kohm with 100 ps edges.
    * - ``vdd``
      - supply
      - 1.2 V nominal

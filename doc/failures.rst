@@ -338,3 +338,19 @@ Reference started by its own wiring
    ``ilna`` and couples at most 4.3 fF to a net that ramps (``pbias``). The fault then reads
    1.7e-3 at ss_cold and the clean tree 1.00, with ``dac_fast_ratio`` 0.9995 under the fault (the
    same runs on commit c8d2b1b).
+
+A tone through turn-on in every function run
+   To read turn-on from the gain, the ``function`` bench ran its tone from 100 ns, before ``en``
+   rose at 120 ns, to the end of a 1.2 us record, where it had run from 800 ns to 1 us before.
+   The bench runs at every corner in both ``arete_linear`` and ``active_core``, and in the
+   clean-clone run of ``.ci/run`` on commit ee54efe none of ``active_core``'s five runs had
+   finished after the 30 minutes that ``signoff`` allows a run. The whole CI run was stopped
+   after 50 minutes. The gain's window needs only the tanks rung up, so the function bench's
+   tone now starts at 930 ns, 20 ns before its window, and at tt its gain read 13.992 dB with the
+   tone from 930 ns and from 800 ns alike (``signoff sim`` of ``function`` at tt, extracted
+   leaves, tree of ee54efe with the change). Turn-on has a bench of its own, ``turn_on``, which
+   runs in ``arete_linear`` only. With a continuous tone from ``en`` to 800 ns after it, one run
+   at ss_hot took 614 s at the default truncation error (1387 s at ``trtol=1``, on a busier
+   machine), both reading 615.57 ns, and the gain there still moved 0.09 dB over the last 100 ns.
+   The tone now comes in bursts of 22 ns every 100 ns, with the final gain read 1.7 us after
+   ``en``, once QA's bias has settled.

@@ -7,9 +7,12 @@ the input device and cancels its third-order transconductance, and a 4-bit curre
 trims the npn's bias to the point of cancellation. A constant-gm reference biases both the
 input device and the DAC. The IP drives the gate of a mixer's input pair.
 
-The input device, the cascode, the npn pair and the DAC are drawn as one cell, `active_core`,
-and every bench simulates its extracted netlist. The coils, the matching network and the bias
-reference stay schematic. A trim register in SystemVerilog holds the code and the pair's
+The IP is drawn as three leaf cells: `active_core` (the input device, the cascode, the npn pair
+and the DAC), `bias_ref` (the constant-gm reference, the DAC's reference and the power-down
+switches) and `lna_match` (the capacitors and the de-Q resistor of the tanks). Every bench
+simulates their extracted netlists. The coils, and the wires between the leaves and to the
+coils, stay schematic with estimated loads in `ip/arete_lna.sp`. An enable, `en`, puts the
+whole IP into power-down. A trim register in SystemVerilog holds the code and the pair's
 enable, and the whole-circuit bench runs it in Icarus beside the transistors. The trim code
 is picked on a Verilog-A model of the amplifier, fitted in each run to sweeps of the extracted
 core, and read on transistors. The datasheet is `doc/datasheet.rst`.
@@ -17,13 +20,13 @@ core, and read on transistors. The datasheet is `doc/datasheet.rst`.
 ## Block diagram
 
 ```
-                     lna_match                      active_core (drawn)
+                     lna_match (drawn)              active_core (drawn)
  rfin --C_IN-- gin --[Lg]-- g ---------------------- M1 gate        M1 drain = casc -- M2 (gate at vdd) -- out
                             |                        s --[0.4 Ls]-- tap --[0.6 Ls]-- vss                    |
                             +--C_C-- QA base         QA collector = casc                 vdd --[Ld]-- out, C_T and R_Q on out
                                      QA emitters --R_u-- tap                             out --C_O-- rfout --> mixer gate
- bias_ref --ilna--> MB (M1 replica, 1:26) --RB--> g
- bias_ref --idac--> trim_dac (t3..t0, lin_en) --ibias--> QB (QA replica, 1:2) --RBB--> QA base
+ en --> bias_ref (drawn) --ilna--> MB (M1 replica, 1:26) --RB--> g
+        bias_ref (drawn) --idac--> trim_dac (t3..t0, lin_en) --ibias--> QB (QA replica, 1:2) --RBB--> QA base
 ```
 
 | cell | file | contents |
@@ -32,7 +35,7 @@ core, and read on transistors. The datasheet is `doc/datasheet.rst`.
 | `lna_core` | `ip/lna_core.sp` | M1 (130 um, L 0.13 um), cascode M2, gate-source MIM, bias replica MB and the 3 kohm rppd gate resistor RB |
 | `npn_pair` | `ip/npn_pair.sp` | QA (two unit emitters, each with its own rsil R_u), replica QB, RBB and 2 RBB in QB's collector-base link, coupling and filter MIMs |
 | `trim_dac` | `ip/trim_dac.sp`, written by `ip/trim_dac.py` | PMOS unit sources of 2.5 uA in 1-2-4-8 segments, a half-unit offset sink, CMOS switch drivers, `lin_en` |
-| `bias_ref` | `ip/bias_ref.sp` | constant-gm beta multiplier without an amplifier, start-up, the `ilna` mirror, and the DAC's reference with its own temperature law and start-up |
+| `bias_ref` | `ip/bias_ref.sp` | constant-gm beta multiplier without an amplifier, start-up, the `ilna` mirror, the DAC's reference with its own temperature law and start-up, and the power-down switches with the clamp of `ilna` |
 | `lna_match` | `ip/lna_match.sp` | C_IN, tank C_T, de-Q resistor R_Q, C_O, supply and cascode-gate bypass |
 | `coil` | `ip/coil.sp` | L with series R for Q = 10 at 2.44 GHz, and `lna_coils` with Lg, Ls (tapped 40 % below `s` for the npn pair) and Ld off the core |
 | `arete_lna` | `ip/arete_lna.sp` | the IP, with the coils and the estimated loads of the wires to them |
@@ -43,6 +46,7 @@ core, and read on transistors. The datasheet is `doc/datasheet.rst`.
 | `rfout` | out | to the mixer's gate |
 | `t0` to `t3` | in | trim code of the npn bias, `t3` is the MSB |
 | `lin_en` | in | high turns the npn pair on, low turns the DAC off (pair off, lower power) |
+| `en` | in | high is on, low is power-down; from the radio's sequencer, not from the trim register |
 | `vdd`, `vss` | supply | 1.2 V |
 
 The trim register (`rtl/trim_reg.sv`) drives the DAC's pins. All five bits load together
@@ -66,13 +70,30 @@ are made from it.
 
 ## Layout
 
-`layout/core.py` draws `active_core` with gdstk from the kit's own device cells (MOS,
-resistors and MIMs from its PCells, `npn13G2` from `sg13g2_pr.gds`) and point-to-point wires,
-and writes `build/gds/active_core.gds`. M1 is laid as fingers with MB beside it and dummies at
-its ends, QA's units sit beside QB in one orientation, and the DAC's units form a
-common-centroid array with dummies. The core measures 173 by 88 um (15,168 um2, as `signoff` reports its area).
+Each drawn cell has a short script in `layout/` that takes its devices and nets from the
+block's schematic and holds only its placement and wiring: `core.py` for `active_core`,
+`bias_ref.py` and `lna_match.py`. They share `layout/draw.py`, which holds the kit's layer and
+rule tables, the PCell call (MOS, resistors and MIMs from the kit's PCells, `npn13G2` from
+`sg13g2_pr.gds`), the wire helpers and the LEF writer. `make layout` writes each GDS to
+`build/gds/` and its LEF abstract to `build/lef/`. Areas are as `signoff` reports them in the
+run named in Results.
+
+| cell | size | area | arrangement |
+|---|---|---|---|
+| `active_core` | 173 by 88 um | 15,168 um2 | M1 as fingers with MB beside it and dummies at its ends, QA's units beside QB in one orientation, the DAC's units in a common-centroid array with dummies |
+| `bias_ref` | 150 by 148.7 um | 22,302 um2 | MN1 centred among MN2A to MN2D, and the DAC reference's cores likewise, in rows with dummies; MP1 beside MP2, single fingers, with XMOUT's 37 fingers in the same row; start-up and power-down on the right over the resistors; `ilna` and `idac` leave on the edge that faces the core |
+| `lna_match` | 125.2 by 134.8 um | 16,877 um2 | C_IN at the left edge with `rfin` towards the pad and `gin` up towards Lg, C_T with C_O over it, `out` up towards Ld and the core, `rfout` on the right towards the mixer, the bypass MIMs along the rails |
+
+The DC devices of `bias_ref` are drawn with few fingers, because each finger is an extracted
+device in every two-tone (`doc/design_review.rst`, T1). Its dummies are gates on field oxide,
+which extract as no transistor. `make rules` measures LU.b and the wide-metal spacing on all
+three cells.
 
 ![active_core](doc/layout.png)
+
+![bias_ref](doc/layout_bias_ref.png)
+
+![lna_match](doc/layout_lna_match.png)
 
 ## Results
 
@@ -250,8 +271,8 @@ when one of them is missing.
 |---|---|
 | `make` | runs every bench at tt with `signoff sim` and prints one table of their rows |
 | `make test` | the test command: the pytests, `make rules`, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
-| `make layout` | writes `ip/trim_dac.sp` and `build/gds/active_core.gds` |
-| `make rules` | the project's own LU.b and wide-metal spacing measure on the core's GDS |
+| `make layout` | writes `ip/trim_dac.sp`, and the GDS of `active_core`, `bias_ref` and `lna_match` in `build/gds/` with their LEF abstracts in `build/lef/` |
+| `make rules` | the project's own LU.b and wide-metal spacing measure on each drawn cell's GDS |
 | `make probes`, `make mismatch` | noise shares, device currents and the operating-point check, and 10 mismatch seeds at tt, on the schematic |
 | `make long` | every code on long two-tone records at each corner, which set the CI record lengths (`doc/settling.rst`) |
 | `make crossings` | the corner crossings of the specification (`doc/crossings.rst`) |
@@ -279,7 +300,7 @@ codes in two ngspice runs side by side. The clean-clone run of commit 7c22868, b
 | folder | contents |
 |---|---|
 | `ip/` | the blocks, one subcircuit a file, and the DAC's generator |
-| `layout/` | the core's layout script, its PCell helper, the rule measure and the layout plot |
+| `layout/` | one layout script a drawn cell, the module they share, the PCell helper, the rule measure and the layout plot |
 | `benches/` | one ngspice deck or command a bench, and the mixer load they share |
 | `model/` | the Verilog-A transconductor and the netlist that places it in the amplifier's linear network |
 | `tools/` | IIP3, settling, S-parameter, compression and coefficient measurements and the model's parameter fit, with their pytests in `tests/` |
