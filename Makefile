@@ -6,7 +6,7 @@ DRAWN := active_core lna_match bias_ref
 COSIM := build/rtl/trim_reg_cosim.vvp
 MODEL := build/model/arete_lna.osdi
 
-.PHONY: all requirements netlists layout model rules results test pytest signoff pending sizing \
+.PHONY: all requirements netlists layout model rules results test pytest signoff pending sizing levels \
 	long probes mismatch crossings cosim logic flow datasheet map map-fault wide
 
 all: results
@@ -90,11 +90,13 @@ sizing:
 	$(MAKE) -C sizing
 
 # The datasheet's plots from a recorded run, for example make datasheet RUN=build/signoff.
-# NOISE_RUN can name another run for the noise sweeps. The model's map comes from make map.
+# NOISE_RUN can name another run for the noise sweeps, and LEVELS_RUN the run of make levels
+# for the two-tone plot. The model's map comes from make map.
 RUN ?= build/signoff
 NOISE_RUN ?= $(RUN)
+LEVELS_RUN ?= build/levels
 datasheet:
-	python3 doc/plots.py $(RUN) --noise $(NOISE_RUN) --out doc
+	python3 doc/plots.py $(RUN) --noise $(NOISE_RUN) --levels $(LEVELS_RUN) --out doc
 
 # Records outside CI: each leaves its figures under build/ and the docs name the run.
 CROSSED := startup dac ac noise sparam function
@@ -117,6 +119,10 @@ crossings: layout $(COSIM)
 	signoff sim design/crossings.toml $(CROSSED) --corner ss_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot -j 3 --out build/crossings/main
 	signoff sim design/crossings.toml $(CROSSED) --corner ff_hot --at vdd=1.08 -j 3 --out build/crossings/low
 	python3 design/crossings.py build/crossings/main/spec/values.csv build/crossings/low/spec/values.csv
+
+# the best code at tt at three levels, the pair off and the floor, for the two-tone plot
+levels: layout model
+	signoff sim design/levels.toml iip3 --corner tt -j 5 --out build/levels
 
 # the model's map at every corner and the transistors at its pick (doc/model.rst)
 MAP_COMMAND := signoff sim design/map.toml iip3 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/map

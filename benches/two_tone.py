@@ -20,8 +20,9 @@ LIMIT_DBM = -4.0
 FLOOR_DBM = -60.0
 FLOOR_RECORD_NS = 60
 MAX_ROUNDS = 16
-# corners where CI reads the best code at -35 and -25 dBm, the pair off and the floor
-FULL_CORNERS = ("tt",)
+# corners where CI reads the pair off beside the best code, for the cancellation gain; the -35 and
+# -25 dBm levels and the floor are a record outside CI (--levels, make levels), which is no row
+OFF_CORNERS = ("tt",)
 # whether the model's pick goes to transistors with its neighbours (doc/model.rst has the maps)
 NEIGHBOURS = False
 
@@ -162,12 +163,24 @@ def floor_margin_db(bench, read_at_level):
     return allowed_db - measure.db(floor)
 
 
+def off_tones(bench, code):
+    """The pair biased off, at the best code's level (the code does not bear on it)."""
+    return [bench.tone("off", 0, False, LEVEL_DBM, bench.level_record)]
+
+
 def level_tones(bench, code):
     """The other two levels and the floor at a code, and the pair biased off."""
     runs = [bench.tone(f"level_m{abs(level):g}", code, True, level, bench.level_record) for level in CONFIRM_DBM]
-    runs.append(bench.tone("off", 0, False, LEVEL_DBM, bench.level_record))
+    runs += off_tones(bench, code)
     runs.append(bench.tone("floor", code, True, FLOOR_DBM, FLOOR_RECORD_NS))
     return runs
+
+
+def off_figures(bench, code):
+    best = bench.reads[code]
+    off = bench.read("off", LEVEL_DBM)
+    figures = {"off_dbm": off.read.iip3_dbm, "improvement_db": best.read.iip3_dbm - off.read.iip3_dbm}
+    return figures, [off.drift_db]
 
 
 def level_figures(bench, code):
@@ -186,12 +199,14 @@ def level_figures(bench, code):
     return figures, [settled.drift_db for settled in (low, high, off)]
 
 
-def confirm(bench, pick, full):
-    """The model's pick on transistors, its neighbours where NEIGHBOURS asks for them, and at
-    full the other levels, the pair off and the floor, each in a deck of its own beside the pick's.
+def confirm(bench, pick, extra=None):
+    """The model's pick on transistors, its neighbours where NEIGHBOURS asks for them, and the
+    runs of extra (off_tones or level_tones, with off_figures or level_figures), each in a deck
+    of its own beside the pick's.
     """
+    tones, reads = extra or (None, None)
     wanted = trim_search.next_codes({}, CODES, pick) if NEIGHBOURS else [pick]
-    bench.read_codes(wanted, level_tones(bench, pick) if full else ())
+    bench.read_codes(wanted, tones(bench, pick) if tones else ())
     for _ in range(MAX_ROUNDS):
         wanted = trim_search.next_codes(bench.intercepts(), CODES) if NEIGHBOURS else []
         if not wanted:
@@ -205,21 +220,25 @@ def confirm(bench, pick, full):
     figures = {"best_code": code, "best_dbm": best.iip3_dbm}
     figures.update(sideband_figures("best", best))
     figures["im3_balance_db"] = abs(best.iip3_low_dbm - best.iip3_high_dbm)
-    if full:
+    if tones:
         if code != pick:
-            bench.run(*([run] for run in level_tones(bench, code)))
-        more, level_drifts = level_figures(bench, code)
+            bench.run(*([run] for run in tones(bench, code)))
+        more, more_drifts = reads(bench, code)
         figures.update(more)
-        drifts += level_drifts
+        drifts += more_drifts
     return figures, drifts
 
 
-def search_bench():
+def search_bench(levels=False):
     model = Model(False)
     model_map = model.read_map()
     pick = trim_search.model_pick(model_map, CODES)
     bench = Bench(record_ns())
-    figures, drifts = confirm(bench, pick, full=rf.corner() in FULL_CORNERS)
+    if levels:
+        extra = (level_tones, level_figures)
+    else:
+        extra = (off_tones, off_figures) if rf.corner() in OFF_CORNERS else None
+    figures, drifts = confirm(bench, pick, extra)
     code = figures["best_code"]
     figures.update({
         "model_code": pick,
@@ -301,6 +320,8 @@ def main(argv=None):
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--held", action="store_true",
                       help="choose the code on the model at 27 C and 1.2 V of this process, then hold it here")
+    mode.add_argument("--levels", action="store_true",
+                      help="outside CI: the best code at -35 and -25 dBm and the floor too, with the IM3 slope")
     mode.add_argument("--map", type=float, metavar="NS",
                       help="read every code on transistor records of NS ns, beside the model's map")
     args = parser.parse_args(argv)
@@ -310,7 +331,7 @@ def main(argv=None):
         elif args.held:
             figures = held_bench()
         else:
-            figures = search_bench()
+            figures = search_bench(args.levels)
     except (rf.BenchError, measure.MeasurementError) as error:
         print(f"iip3 bench failed: {error}", file=sys.stderr)
         return 1

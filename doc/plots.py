@@ -267,6 +267,8 @@ def main(argv=None):
     parser.add_argument("run", type=Path, metavar="RUN",
                         help="build/signoff of a run, or a configuration's or signoff sim's folder")
     parser.add_argument("--noise", type=Path, metavar="RUN", help="run that holds the noise sweeps (default RUN)")
+    parser.add_argument("--levels", type=Path, metavar="RUN",
+                        help="run of make levels for the two-tone plot (default RUN)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", metavar="FOLDER")
     args = parser.parse_args(argv)
 
@@ -276,7 +278,7 @@ def main(argv=None):
         noise = spec_folder(args.noise) if args.noise else spec
         sweeps = band_sweeps(spec)
         noise_figures = noise_sweeps(noise)
-        levels = level_reads(spec)
+        levels = level_reads(spec_folder(args.levels) if args.levels else spec)
         maps = code_maps(spec)
 
         args.out.mkdir(parents=True, exist_ok=True)
