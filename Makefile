@@ -66,9 +66,11 @@ pytest: requirements
 # The whole sign-off of each configuration. The configurations run side by side, because the
 # long one leaves most cores idle while its last benches and its faults run. Each log is printed
 # once all have ended, and the pending list whatever the verdict.
-# signoff shares its slots evenly among the three faults, and two of them end within a minute,
-# so one slot more than the cores gives dac_msb_short's 100 runs three cores in place of two.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# signoff shares its slots evenly among arete_linear's four faults, and three of them end within
+# 70 s while dac_msb_short's 100 runs go on (clean-clone run of commit 08721d4, where they had two
+# slots and took 452 s), so four slots a core give that fault every core. The benches before the
+# faults keep every core busy either way, and each ngspice holds about 50 MB.
+SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 signoff: layout model $(COSIM)
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \

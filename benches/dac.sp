@@ -20,15 +20,16 @@ Vout out 0 {vdd}
 
 * trim pins, each driven through 1 kohm
 * Vcode steps through the states in one dc sweep, so that each point starts from the solution of
-* the last: 16 is the pair off at full code, then codes 15 down to 0. Code 0, with QA at almost
-* no current, needs gmin stepping, which costs least when it comes last.
+* the last one: 16 is the pair off at full code, then codes 15 down to 0. Code 0, with QA at almost
+* no current, needs gmin stepping, which costs least when it comes last. Each select takes its
+* bit from v(code) rounded within its own expression: a node that held the rounded code came out
+* a hair below 8 at code 8, so the bits read 7 there (doc/failures.rst).
 * The selects are 0 or 1 and the E sources scale them to vdd.
 Vcode code 0 0
-Bcode n 0 v=min(floor(v(code) + 0.5), 15)
-Bsel0 sel0 0 v=v(n) - 2*floor(v(n)/2)
-Bsel1 sel1 0 v=floor(v(n)/2) - 2*floor(v(n)/4)
-Bsel2 sel2 0 v=floor(v(n)/4) - 2*floor(v(n)/8)
-Bsel3 sel3 0 v=floor(v(n)/8)
+Bsel0 sel0 0 v=floor(min(v(code), 15) + 0.5) - 2*floor(floor(min(v(code), 15) + 0.5)/2)
+Bsel1 sel1 0 v=floor(floor(min(v(code), 15) + 0.5)/2) - 2*floor(floor(min(v(code), 15) + 0.5)/4)
+Bsel2 sel2 0 v=floor(floor(min(v(code), 15) + 0.5)/4) - 2*floor(floor(min(v(code), 15) + 0.5)/8)
+Bsel3 sel3 0 v=floor(floor(min(v(code), 15) + 0.5)/8)
 Bselen selen 0 v=v(code) < 15.5 ? 1 : 0
 Esel0 d0 0 sel0 0 {vdd}
 Esel1 d1 0 sel1 0 {vdd}
@@ -47,13 +48,13 @@ save vout#branch
 
 * the pair off, then the code sweep
 dc vcode 16 0 -1
-let isweep = -i(vout)
-let points = length(isweep)
+let states = -i(vout)
+let points = length(states)
 if points ne 17
   echo "Error: the code sweep ended after $&points of 17 points"
 end
-let icq = isweep[16,1]
-let ioff = isweep[0]
+let icq = states[16,1]
+let ioff = states[0]
 
 let lsb = (icq[15] - icq[0]) / 15
 let steps = icq[1,15] - icq[0,14]

@@ -26,6 +26,11 @@ LONG_LEVELS_DBM = (-40.0, -36.0, -20.0, -14.0, -12.0, -11.0, -10.0, -8.0, -6.0)
 # once the iip3 bench's tones run apart, and would otherwise end the sign-off run alone.
 DECKS_PER_CODE = 2
 LONG_TOLERANCE_DB = 0.02
+# A gain read wants fewer steps a period than an IM3 read 80 dB down, so the single tones take
+# trapezoidal steps of at most 16 ps, twice the two-tones' 8 ps. At tt the compression point of
+# each code moved by 0.002 dB against 8 ps steps, and by 0.05 dB at 25 ps (signoff sim of p1db at
+# tt on the tree of commit 08721d4 with this change).
+MAX_STEP = "16p"
 LONG_STEP_S = 5e-9
 
 
@@ -83,7 +88,7 @@ def main(argv=None):
             runs = [rf.Run(name(code, level), code, True, measure.emf_amplitude(level), 0.0, records[level])
                     for level in group]
             decks[f"p1db_code{code:02d}_{index + 1}"] = rf.deck("single tone level sweep", head, runs,
-                                                                FREQUENCY, measure.F2)
+                                                                FREQUENCY, measure.F2, MAX_STEP)
     try:
         rf.simulate_side_by_side(decks)
         results = {code: compression_of(code, levels) for code in CODES}

@@ -72,20 +72,20 @@ def source_lines(f1, f2):
     ]
 
 
-def tone_lines(run, f1, f2, destroy):
+def tone_lines(run, f1, f2, destroy, max_step=MAX_STEP):
     """One run's tone amplitudes, its transient and its record, then the plots that go."""
     return [
         f"alter @Vtone1[sin] = [ 0 {run.tone1:.9g} {f1:.9g} ]",
         f"alter @Vtone2[sin] = [ 0 {run.tone2:.9g} {f2:.9g} ]",
         "save v(rfout)",
-        f"tran {STEP} {run.record_ns:g}n 0 {MAX_STEP}",
+        f"tran {STEP} {run.record_ns:g}n 0 {max_step}",
         f"wrdata {run.name}.txt v(rfout)",
         f"destroy {destroy}",
     ]
 
 
-def deck(title, head, runs, f1, f2):
-    """One deck with a transient from the operating point for each run."""
+def deck(title, head, runs, f1, f2, max_step=MAX_STEP):
+    """One deck with a transient from the operating point for each run, of steps up to max_step."""
     lines = [title, head, f".include {environment('SIGNOFF_NETLIST')}"]
     lines += [f".include {ROOT / name}" for name in FILES]
     lines += source_lines(f1, f2)
@@ -105,7 +105,7 @@ def deck(title, head, runs, f1, f2):
         for bit in range(4):
             lines.append(f"alter Vt{bit} dc = {'supply' if (run.code >> bit) & 1 else '0'}")
         lines.append(f"alter Vlin_en dc = {'supply' if run.lin_en else '0'}")
-        lines += tone_lines(run, f1, f2, "tran1")
+        lines += tone_lines(run, f1, f2, "tran1", max_step)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

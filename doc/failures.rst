@@ -353,4 +353,20 @@ A tone through turn-on in every function run
    at ss_hot took 614 s at the default truncation error (1387 s at ``trtol=1``, on a busier
    machine), both reading 615.57 ns, and the gain there still moved 0.09 dB over the last 100 ns.
    The tone now comes in bursts of 22 ns every 100 ns, with the final gain read 1.7 us after
-   ``en``, once QA's bias has settled.
+   ``en``, once QA's bias has settled. On the tree of commit ee54efe with the change, ``signoff
+   sim`` of ``turn_on`` read 490 ns at tt and ss_cold and 690 ns at ss_hot, each in about 200 s,
+   and the gain at ss_hot rose 0.17 dB between 820 ns and 1.7 us.
+
+Trim code read a hair below 8
+   The ``dac`` bench steps its codes in one dc sweep, with behavioural sources that turn the
+   sweep's voltage into the select bits. In the clean-clone run of ``.ci/run`` on commit 08721d4
+   (extracted bias reference) ``dac_monotonic`` read about zero at five of the 20 seeds at
+   ss_cold, and at seed 3 the sweep stopped at code 8 with QB's model failing to converge. One
+   source rounded the code onto a node, and the bits were taken from that node. At code 8 the
+   node came out a hair below 8, so the bits read 0111 and the selects' lower bits nearly 2 in
+   place of 1: code 8 gave exactly code 7's current, or a state that could not be solved. A
+   shunt of 1e12 ohm on every node, a larger gmin, an op of its own for each state and a sweep in
+   quarter steps each moved the failures to other seeds. Each select now rounds the sweep's
+   voltage within its own expression. All 20 seeds then converge at ss_cold, with the least step
+   at 0.298 LSB, and tt reads as before, 0.380 to 0.433 LSB (``signoff sim`` of ``dac`` at both
+   corners on the tree of 08721d4 with the change).
