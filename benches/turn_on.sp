@@ -16,12 +16,15 @@ turn_on: from en rising to the gain within 0.5 dB of its final value, supply up,
 
 * The supply is up and the operating point is the power-down state, as when the radio's
 * sequencer raises en at 30 ns. A tone through the whole record would cost a two-tone's time per
-* nanosecond, so the tone comes in bursts of 22 ns every 100 ns up to 1.05 us, and again at 1.6
-* and 1.7 us, when QA's bias has settled. Each window is 30 periods from 8 ns into a burst, when
-* the tanks have rung up (time constants of 2Q/w, 1.3 ns at the coils' Q of 10).
+* nanosecond, so the tone comes in bursts of 22 ns: one before en, then every 100 ns from 300 ns
+* up to 1.05 us, and again at 1.6 and 1.7 us, when QA's bias has nearly settled (within 1 % by
+* 1.4 to 2.0 us at the five corners) and the gain may move by 0.05 dB at most. With bursts every 100 ns
+* from the start, ff_cold, the fastest corner, was still more than 0.5 dB off at 200 ns (the
+* clean-clone run of commit d535733). Each window is 30 periods from 8 ns into a burst, when the tanks have rung up (time
+* constants of 2Q/w, 1.3 ns at the coils' Q of 10).
 Vdd vdd 0 {vdd}
 Vburst burst 0 pulse(0 1 0 0.5n 0.5n 21n 100n)
-Vspan span 0 pwl(0 1 1.05u 1 1.0501u 0 1.55u 0 1.5501u 1)
+Vspan span 0 pwl(0 1 50n 1 50.01n 0 250n 0 250.01n 1 1.05u 1 1.0501u 0 1.55u 0 1.5501u 1)
 Bemf emf 0 v={tone}*sin(2*3.14159265358979*2.44e9*time)*v(burst)*v(span)
 Rsrc emf rfin 50
 
@@ -70,8 +73,9 @@ meas tran ear_re integ v(re) from=$&start to=$&stop
 meas tran ear_im integ v(im) from=$&start to=$&stop
 let drift_db = abs(20*log10(2*sqrt(ear_re^2 + ear_im^2)/window/20m) - gain_db)
 
-* Back from the burst at 1 us: turn-on ends with the window after the last one more than 0.5 dB
-* from the final gain, so the figure is an upper bound, at most 100 ns above the crossing.
+* Back from the burst at 1 us to the one at 300 ns, then the one before en: turn-on ends with the
+* window after the last one more than 0.5 dB from the final gain, so the figure is an upper
+* bound, at most 100 ns above the crossing (290 ns where the gain is within 0.5 dB at 300 ns).
 * Past 1 us it is read at the window of 1.6 us, which fails the row.
 let k = 10
 let after = 1.6e-6 + 8e-9 + window
@@ -89,6 +93,9 @@ while (found eq 0) and (k ge 0)
   end
   let after = stop
   let k = k - 1
+  if k eq 2
+    let k = 0
+  end
 end
 
 echo "gain_db = $&gain_db"

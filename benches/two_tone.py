@@ -31,9 +31,9 @@ NEIGHBOURS = False
 # plus one window
 RECORD_NS = {"tt": (160, 160), "ss_cold": (210, 260), "ss_hot": (120, 120), "ff_cold": (160, 160),
              "ff_hot": (120, 120)}
-# The model's records are longer than every corner's, as a model transient costs a fortieth of one
-# on the extracted core.
-MODEL_RECORD_NS = 260
+# The model reads only codes at -30 dBm, so its records are as long as the longest code record of
+# any corner (ss_cold's), and its reads have the same settling check.
+MODEL_RECORD_NS = 210
 # the model's 16 codes run in this many decks side by side
 MODEL_DECKS = 4
 

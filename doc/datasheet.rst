@@ -222,12 +222,10 @@ Results
      - ad99466
      - 2026-12-24
 
-Every analog bench of ``arete_linear`` simulates the active core extracted from its layout, with
-``bias_ref``, ``lna_match``, the coils and the mixer load on the schematic. The table calls
-that "extracted core". Because part of the netlist is schematic, ``signoff`` prints these rows
-as "met on the schematic". The gain, noise figure and S11 rows are specified on the extracted
-layout, and the parts outside the core have no layout. The rows specified on the schematic are
-met on this more complete netlist. The ``function`` row of ``signoff/active_core.toml`` judges
+Every analog bench of ``arete_linear`` simulates the three drawn cells, ``active_core``,
+``bias_ref`` and ``lna_match``, extracted from their layouts (capacitance), with the coils, the
+wires between the cells and the mixer load on the schematic. The table calls that "extracted".
+The ``function`` row of ``signoff/active_core.toml`` judges
 the same extracted core with DRC and LVS. Typical is the tt figure, and where a row takes codes
 0 and 15 both the typical and the worst figure are the worse of the two. The trim code of the
 IIP3 rows is picked on the model and every IIP3 figure is read on transistors; only
@@ -248,10 +246,10 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
    * - gain, EMF to mixer gate, 2.40 to 2.48 GHz, codes 0 and 15
      - at least 10 dB
      - at least 12 dB
-     - 14.09 dB
-     - 12.36 dB (ss_cold)
+     - 13.86 dB
+     - 12.07 dB (ss_cold)
      - met, aim met
-     - extracted core
+     - extracted
      - CI
    * - noise figure at 2.44 GHz, codes 0 and 15
      - at most 4.5 dB
@@ -259,95 +257,95 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - 1.72 dB
      - 2.13 dB (ss_hot)
      - met, aim met
-     - extracted core
+     - extracted
      - CI
    * - S11, 2.40 to 2.48 GHz, codes 0 and 15
      - at most -7 dB
      - at most -14 dB
-     - -17.7 dB
-     - -14.24 dB (ss_cold)
+     - -16.4 dB
+     - -14.21 dB (ss_cold)
      - met, aim met
-     - extracted core
+     - extracted
      - CI
    * - Rollett K, 0.1 to 10 GHz, codes 0 and 15
      - at least 1
      -
      - 26.5
-     - 20.3 (ff_hot)
-     - met
-     - extracted core
+     - 1.76
+     - 1.61 (ff_hot)
+     - extracted
      - CI
    * - \|Delta\|, 0.1 to 10 GHz, codes 0 and 15
      - at most 1
      -
      - 0.972
-     - 0.975 (ss_cold)
-     - met
-     - extracted core
+     - 0.973
+     - 0.976 (ss_cold)
+     - extracted
      - CI
    * - IIP3 at the best code (``iip3_best``)
      - at least -4 dBm
      - at least 10 dBm at tt
-     - 11.22 dBm (code 6)
-     - 1.34 dBm (ss_hot, code 7)
+     - 11.83 dBm (code 6)
+     - 1.72 dBm (ss_hot, code 7)
      - met, aim met
-     - extracted core
+     - extracted
      - CI
    * - IIP3 at the held code (``iip3_held``)
      - at least -6 dBm
      - at least 4 dBm
-     - 11.22 dBm (code 6)
-     - 1.14 dBm (ss_hot, code 5)
+     - 11.83 dBm (code 6)
+     - 1.51 dBm (ss_hot, code 5)
      - met, aim missed at ss_hot and ff_hot
-     - extracted core
+     - extracted
      - CI
    * - IM3 sideband balance, \|lower - upper\| intercept at the best code
      - none
      - at most 3 dB at tt
-     - 2.26 dB
+     - 1.69 dB
      - tt only
      - aim met
-     - extracted core
+     - extracted
      - CI
    * - supply power, code 15, pair on
      - at most 16 mW at tt
      - at most 11.5 mW at tt
-     - 10.64 mW
+     - 10.66 mW
      - tt only
      - met, aim met
-     - extracted core
+     - extracted
      - CI
    * - cancellation gain, IIP3 at the best code less IIP3 with the pair off (stretch)
      - at least 6 dB at tt
      -
      - 10.32 dB
-     - tt only
+     - 10.60 dB
      - met
-     - extracted core
+     - extracted
      - CI
    * - input P1dB at 2.44 GHz, codes 0 and 15 (stretch)
      - at least -18 dBm
      -
      - -10.93 dBm
-     - -11.96 dBm (ss_hot)
-     - met
-     - extracted core
+     - -10.81 dBm
+     - -11.50 dBm (ss_hot)
+     - extracted
      - CI
    * - model agreement, model IIP3 against transistors at the best code
      - at most 1.5 dB at tt
      -
-     - 0.44 dB (model 11.66, transistors 11.22 dBm, code 6)
+     - 0.25 dB (model 11.58, transistors 11.83 dBm, code 6)
      - tt only
      - met
-     - model and extracted core
+     - model and extracted
      - CI
    * - smallest DAC step through the npn mirror, 20 fixed seeds
      - at least 0.1 LSB
      -
      - 0.384 LSB
-     - 0.253 LSB (ff_cold, sample 5)
-     - met
-     - extracted core
+     - 0.380 LSB
+     - 0.261 LSB (ff_cold, seed 9)
+     - extracted
      - CI
    * - reference current after a 100 ns supply ramp, share of its on state
      - at least 0.95
@@ -355,7 +353,7 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - 1.00
      - 1.00 (every corner)
      - met
-     - extracted core
+     - extracted
      - CI
    * - reference current after a 1 ms supply ramp, share of its on state
      - at least 0.95
@@ -363,29 +361,53 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - 1.00
      - 1.00 (every corner)
      - met
-     - extracted core
+     - extracted
      - CI
    * - function at tt, transient gain from power-up at the reset code (``function_tt``)
      - at least 10 dB
      -
      - 14.37 dB
-     - tt only
+     - 13.99 dB
      - met
-     - extracted core
+     - extracted
      - CI
    * - function at every corner (``function``)
      - at least 10 dB
      -
      - 14.37 dB
-     - 12.57 dB (ss_cold)
+     - 13.99 dB
+     - 12.29 dB (ss_cold)
+     - extracted
+     - CI
+   * - supply current with ``en`` low, settled, mixer on its own supply (``pd_current_tt``, ``pd_current``)
+     - at most 1 uA at tt, 5 uA at every corner
+     -
+     - 0.036 uA
+     - 0.95 uA (ff_hot)
      - met
-     - extracted core
+     - extracted
+     - CI
+   * - turn-on, ``en`` rising to the gain within 0.5 dB of its final value (``turn_on``)
+     - at most 1000 ns
+     -
+     - 490 ns
+     - 690 ns (ss_hot)
+     - met
+     - extracted
+     - CI
+   * - reference current 2.9 us after ``en`` rises with the supply up, share of its on state (``startup_en``)
+     - at least 0.95
+     -
+     - 1.00
+     - 1.00
+     - met
+     - extracted
      - CI
    * - function on the drawn core (``active_core``, with DRC and LVS)
      - at least 10 dB
      -
-     - 14.37 dB
-     - 12.57 dB (ss_cold)
+     - 14.38 dB
+     - 12.59 dB (ss_cold)
      - met
      - extracted core
      - CI
@@ -432,24 +454,31 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
 
 Every row of the specification is met at every corner. The aims are the project's own
 stretch rows beyond the specification, and they gate nothing. One is missed: with the held
-code the IIP3 reads 1.14 dBm at ss_hot and 3.45 dBm at ff_hot against 4 dBm, because there
-even the best code reads only 1.34 and 3.55 dBm with both sidebands within 0.11 dB. No law of
-the DAC's current can reach the aim at those corners (``doc/failures.rst``).
+code the IIP3 reads 1.51 dBm at ss_hot and 3.76 dBm at ff_hot against 4 dBm, because there
+even the best code reads only 1.72 and 3.85 dBm with both sidebands within 0.1 dB. No law of
+the DAC's current can reach the aim at those corners (``doc/failures.rst``). The power-down
+rows are the project's own and binding.
 
-The supply current in the power row is 8.86 mA. In the ``function`` bench the trim register's
+The supply current in the power row is 8.89 mA. In the ``function`` bench the trim register's
 RTL runs under ``d_cosim`` from its reset at power-up and drives the trim pins through 1 kohm
-with 100 ps edges. The slow flow corner is the standard cells' 1.08 V, 125 C library and the
-fast one the 1.32 V, -40 C library, and both worst slacks are hold slacks. The planted faults
-were each caught in the CI run: ``reset_value`` (reset to 0) by ``logic_bench`` with 9 failures
-of the 110 checks, ``dac_msb_short`` by ``dac_monotonic`` (-0.091 LSB at ff_cold),
-``startup_dead`` by ``startup_fast`` (3.0e-5 at ss_cold), and ``layout_tie`` by the LU.b check
-of ``make rules``.
+with 100 ps edges, and the IP starts in power-down with ``en`` raised at 120 ns. The slow flow
+corner is the standard cells' 1.08 V, 125 C library and the fast one the 1.32 V, -40 C library,
+and both worst slacks are hold slacks. The planted faults were each caught in the CI run:
+``reset_value`` (reset to 0) by ``logic_bench`` with 9 failures of the 110 checks,
+``dac_msb_short`` by ``dac_monotonic`` (-0.120 LSB at ff_cold), ``startup_dead`` by
+``startup_fast`` (1.7e-3 at ss_cold, on the extracted reference), ``pd_clamp_polarity`` by
+``pd_current`` (8.23 uA at ff_hot), and ``layout_tie`` by the LU.b check of ``make rules``.
 
-At tt and code 6 the IIP3 reads 10.29 dBm with tones of -35 dBm and 9.67 dBm with tones of
--25 dBm, an IM3 slope of 3.12 dB/dB. The IM3 read with tones of -60 dBm, which bounds the
-numerical floor, lies 88 dB below the IM3 that an IIP3 at the -4 dBm limit would give at
--30 dBm. At the best code the two IM3 sidebands are 7.8 and 4.7 uV at the mixer gate, 2.26 dB
-apart in intercept, and with the pair off the IIP3 reads 0.90 dBm.
+With the matching network extracted, Rollett's K is 1.76 at tt and 1.61 at ff_hot, where it
+was above 20 with the network on the schematic (CI run of d43843f): the drawn network couples
+the output back to the input. K stays above 1 and \|Delta\| at 0.97.
+
+At the best code at tt the two IM3 sidebands are 6.6 and 4.5 uV at the mixer gate, 1.69 dB
+apart in intercept, and with the pair off the IIP3 reads 1.23 dBm. The -35 and -25 dBm levels,
+the IM3 slope and the -60 dBm floor are a record outside CI (``make levels``). In the CI run of
+d43843f, which still read them, the IIP3 at tt and code 6 was 10.29 dBm with tones of -35 dBm
+and 9.67 dBm with tones of -25 dBm, an IM3 slope of 3.12 dB/dB, and the IM3 with tones of
+-60 dBm lay 88 dB below the IM3 that an IIP3 at the -4 dBm limit would give at -30 dBm.
 
 The tanks are centred on the extracted core so that ss_cold, whose resonances sit lowest,
 meets the gain and S11 aims. The wide sweep below (``make wide``, record of commit 23cb838,
@@ -465,29 +494,52 @@ at 2.42, 2.49 and 2.57 GHz at ss_cold, tt and ff_hot for code 0.
 Modes
 -----
 
-.. list-table:: Modes
+.. list-table:: Modes, supply current from ``vdd`` without the mixer (CI run of <CI_COMMIT>)
    :header-rows: 1
 
    * - mode
+     - ``en``
      - ``lin_en``
      - ``t[3:0]``
+     - supply current at tt
      - behaviour
    * - normal
      - 1
+     - 1
      - the held code
+     - <NORMAL_MA> mA at code 15
      - the pair cancels the input device's third-order term, and every row of the table applies
    * - after reset
      - 1
+     - 1
      - 1000 (code 8)
+     - as normal
      - normal operation at mid code until the held code is written
    * - pair off
+     - 1
      - 0
      - any
-     - the DAC is off and QA carries no current, which saves their share of the supply current.
-       IIP3 falls by the cancellation gain of the results.
+     - <PAIROFF_MA> mA
+     - the DAC is off and QA carries no current. IIP3 falls by the cancellation gain of the
+       results.
+   * - power-down
+     - 0
+     - any
+     - any
+     - <PD_TT> uA, at most <PD_MAX> uA at any corner
+     - the references, the DAC and the amplifier are off and ``ilna`` is clamped to vss
 
-The pair-off mode is only characterised for IIP3 at tt. Its supply power, gain and noise
-figure were not simulated.
+The normal and pair-off currents come from the ``power`` bench after power-up at code 15, and
+the power-down current from the ``pd`` bench, whose mixer sits on a supply of its own. In the
+pair-off mode only IIP3 at tt was read; its gain and noise figure were not simulated.
+
+After ``en`` rises, with the supply up, the gain comes within 0.5 dB of its final value within
+<TON_TT> ns at tt and <TON_MAX> ns at <TON_MAX_CORNER>, the slowest corner (``turn_on`` bench, read
+from tone bursts every 100 ns, so each figure is an upper bound by up to 100 ns). ``ilna``
+settles within 1 % in <ILNA_ON> ns, but QA's bias takes <PAIR_ON> ns after ``en``, because the
+DAC reference's cores settle slowly (``startup`` bench, ``ilna_on_ns`` and ``pair_on_ns``). QA's
+bias barely moves the gain, but the IIP3 of the first <PAIR_ON_MAX> us after ``en`` is not
+specified.
 
 Trim
 ----
@@ -704,12 +756,35 @@ under ``dac_msb_short`` every code from 8 up read like the clean code one below 
 Layout
 ------
 
-The active core (``active_core``) measures 173 by 88 um, an area of 15,168 um2 as ``signoff``
-reports it, and was DRC and LVS clean in the CI run of d43843f. The npn pair's emitters leave
-the core on a port of their own, ``tap``, for the tap of Ls. ``layout/core.py`` draws it
-from the kit's device cells. M1 is laid out as fingers with MB beside it and dummies at its
-ends, QA's units sit beside QB in one orientation, and the DAC's units form a common-centroid
-array with dummies. ``bias_ref``, ``lna_match`` and the coils are not drawn.
+Three leaf cells are drawn, each by a short script in ``layout/`` that takes its devices and nets
+from the block's schematic, and each with a LEF abstract. All three were DRC and LVS clean, and
+extracted, in the CI run of <CI_COMMIT>, and ``make rules`` (LU.b and the wide-metal spacing)
+passed on each.
+
+.. list-table:: Drawn cells, areas as ``signoff`` reports them
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+   * - ``active_core``
+     - 173 by 88 um
+     - 15,168 um2
+   * - ``bias_ref``
+     - 150 by 148.7 um
+     - 22,302 um2
+   * - ``lna_match``
+     - 125.2 by 134.8 um
+     - 16,877 um2
+
+The npn pair's emitters leave the active core on a port of their own, ``tap``, for the tap of
+Ls. M1 is laid out as fingers with MB beside it and dummies at its ends, QA's units sit beside
+QB in one orientation, and the DAC's units form a common-centroid array with dummies. In
+``bias_ref`` MN1 sits in the middle of MN2A to MN2D, and MP1 beside MP2 on single fingers, in
+rows with dummies, with XMOUT in the mirror's row and the start-up and power-down devices apart
+over the resistors. In ``lna_match`` ``rfin`` faces the pad, ``gin`` and ``out`` the coils, and
+``rfout`` the mixer. The coils and the wires between the cells stay schematic, with estimated
+loads in ``ip/arete_lna.sp``.
 
 .. figure:: layout.png
    :alt: layout of active_core
@@ -717,6 +792,18 @@ array with dummies. ``bias_ref``, ``lna_match`` and the coils are not drawn.
 
    The active core, drawn by ``layout/plot.py`` from ``build/gds/active_core.gds``. M1 and M2
    are on the left, the npn pair and its capacitors in the middle, and the DAC on the right.
+
+.. figure:: layout_bias_ref.png
+   :alt: layout of bias_ref
+   :width: 80%
+
+   The bias reference, drawn by ``layout/plot.py`` from ``build/gds/bias_ref.gds``.
+
+.. figure:: layout_lna_match.png
+   :alt: layout of lna_match
+   :width: 70%
+
+   The matching network, drawn by ``layout/plot.py`` from ``build/gds/lna_match.gds``.
 
 In the CI run of 6add9a8 the flow placed the trim register as 30 standard cells besides fill
 (five flip-flops, seven gates, two inverters, twelve timing-repair buffers and four clock

@@ -8,8 +8,7 @@ covers it now. Rows R7 to R11 are repairs that the review of the first cut asked
 and epsilon come from ``sizing/sizes.txt`` (``make sizing``). The figures of R1 to R6 are from
 the schematic, in the clean-clone CI run of commit f9279f0. The others name their own runs.
 A third round read the stage-4 plan against the tree of commit 610feba (rows T1 to T5). T1 to
-T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``, which are the
-work of the next stage-4 issue ("Power-down, and the whole IP drawn with its abstracts").
+T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``.
 
 .. list-table::
    :header-rows: 1
@@ -170,30 +169,53 @@ work of the next stage-4 issue ("Power-down, and the whole IP drawn with its abs
        bench, would take the clean-clone CI run from 1657 s to about 2000 s. XMOUT alone has
        72 fingers, each an extracted device.
      - high
-     - Next issue: the DC devices drawn with few wide fingers, one 60 ns two-tone at tt timed
-       on today's netlist and on the fully extracted one before the layout keys enter, and
-       each configuration's seconds printed. A record outside CI takes the longest read,
-       never a row.
-     - Not built yet. ``bias_ref`` and ``lna_match`` are listed in ``signoff/pending``. The
-       whole ``.ci/run`` time of this tree is in the README.
+     - ``bias_ref`` is drawn with its DC devices on few fingers: MP1 and MP2 on single fingers
+       of 9.9 um at 1 uA/um, so that XMOUT needs 37 fingers in place of 72 (the kit's PMOS model
+       loses current above about 12 um a finger, so wider fingers could not serve), and its
+       dummies as gates on field oxide, which extract as no transistor. The extracted reference
+       holds 98 MOS devices and 12 resistors. One 60 ns two-tone at tt (``design/tone_cost.py``
+       through ``design/cost.toml`` and ``design/cost_drawn.toml``) took 47.1 s with only the
+       core drawn and 66.4 s with every leaf drawn while XMOUT still had 72 fingers, before the
+       layout keys entered, and 57.2 and 52.5 s against 60.3 and 64.0 s on commit ee54efe, run
+       one after the other on an otherwise idle machine (721 and 1072 device lines). CI cost
+       more from new benches than from extraction: the clean-clone run of ee54efe overran, and
+       the fixes are in ``doc/failures.rst`` ("A tone through turn-on in every function run",
+       "Trim code read a hair below 8"). The dac bench steps its codes in one dc sweep, p1db's
+       single tones take 16 ps steps, the iip3 bench's decks run side by side, and the -35 and
+       -25 dBm levels, the slope and the floor at tt became a record outside CI (``make
+       levels``). ``make test`` prints each configuration's seconds.
+     - The clean-clone CI run of <CI_COMMIT>: <CI_TOTAL> s in all, with <CI_CONFIGS>.
    * - T2
      - Once ``bias_ref`` is drawn, ``startup_dead`` patches ``ip/bias_ref.sp`` while
        ``startup`` simulates the unchanged GDS, so the fault reads about 1.00 and is reported
        not caught.
      - high
-     - Next issue: the layout script takes its nets from the schematic and the fault gets
-       ``build = "make layout"``, and it must still read near 2.8e-5 at ss_cold.
-     - Not built yet. Until then ``startup`` simulates ``bias_ref`` on the schematic and
-       ``startup_dead`` is caught there.
+     - ``layout/bias_ref.py`` takes its devices and nets from ``ip/bias_ref.sp`` and the fault
+       has ``build = "make layout"``, so the fault's copy extracts the patched reference. It
+       reads <SD_READ> at ss_cold in the CI run of <CI_COMMIT>, against 1.00 on the clean tree, not
+       near 2.8e-5: on the 100 ns ramp the reference starts partly through its own wiring. Two
+       redraws moved every NMOS mirror gate beside a quiet net and took the figure from 1.00 to
+       1.5e-4, and the single-finger mirror's redraw to 1.7e-3 (``doc/failures.rst``,
+       "Reference started by its own wiring"). The fault is caught with a wide margin against
+       0.95, and the reading stays listed in ``signoff/pending``.
+     - ``startup_dead`` in every ``signoff run`` of ``arete_linear``; ``signoff/bias_ref.toml``
+       judges ``startup_fast`` on the extracted reference.
    * - T3
      - In power-down, with XMOUT's gate at vdd, its leakage flows into the diode MB and M1
        copies it 26 times. On the schematic at ff_hot this drew 14.2 uA with ``g`` at 0.17 V
        after 2 ms, and 0.45 uA with ``ilna`` held at vss.
      - high
-     - Next issue: the port ``en``, an NMOS that clamps ``ilna`` to vss, the start-up stack
-       cut, and a settled transient read with the mixer on its own supply (at most 1 uA at tt
-       and 5 uA at every corner).
-     - Not built yet. The IP has no power-down mode today.
+     - The port ``en`` on ``arete_lna`` and ``bias_ref``. While ``en`` is low XMOFFP and XMOFFN
+       turn the mirrors off, and the DAC reference's cores likewise. The start-up stack's gates
+       are on ``en``, which cuts its path, its sense nodes are held at vdd so that the start-up
+       devices stay off, and XMCLAMP holds ``ilna`` at vss. The
+       ``pd`` bench reads the supply current from the last 20 us of a 100 us transient, checked
+       against the 20 us before, with the mixer on its own supply: <PD_TT> uA at tt and at most
+       <PD_MAX> uA (<PD_MAX_CORNER>) in the CI run of <CI_COMMIT>, M1's own off-current included,
+       so the cascode gate needed no switch. The planted fault ``pd_clamp_polarity`` drives the
+       clamp from ``en`` in place of its inverse and fails ``pd_current``.
+     - ``pd_current_tt`` and ``pd_current`` at every corner, ``turn_on`` and ``startup_en``,
+       and the ``function`` bench, which starts in power-down and raises ``en``.
    * - T4
      - The held code read 1.32 dBm at ss_cold (code 7) and 0.70 dBm at ff_cold (code 10), where
        codes 2 to 4 and 1 to 3 would pass +4 dBm, because the pair's need falls far faster

@@ -353,7 +353,7 @@ A tone through turn-on in every function run
    at ss_hot took 614 s at the default truncation error (1387 s at ``trtol=1``, on a busier
    machine), both reading 615.57 ns, and the gain there still moved 0.09 dB over the last 100 ns.
    The tone now comes in bursts of 22 ns every 100 ns, with the final gain read 1.7 us after
-   ``en``, once QA's bias has settled. On the tree of commit ee54efe with the change, ``signoff
+   ``en``, when the gain has come to rest within 0.05 dB. On the tree of commit ee54efe with the change, ``signoff
    sim`` of ``turn_on`` read 490 ns at tt and ss_cold and 690 ns at ss_hot, each in about 200 s,
    and the gain at ss_hot rose 0.17 dB between 820 ns and 1.7 us.
 

@@ -102,12 +102,12 @@ The trim search
 ---------------
 
 The ``iip3`` bench runs the model's two-tone at -30 dBm per tone for all 16 codes in four decks
-side by side, each on a 260 ns record with the settling check of ``doc/settling.rst``. The
-model's transient costs 0.015 to 0.022 s per ns, a thirtieth to a fortieth of the extracted
-core's, so its records are longer than every corner's. The model's best code goes to transistors
-at this corner, with its own settling check. At tt the -35 and -25 dBm levels, the pair off and
-the floor run at the same time, each in a deck of its own beside the pick's, so the five
-two-tones take about as long as one. The bench prints the map (``model_code_NN_dbm``), the pick
+side by side, each on a 210 ns record, the longest code record of any corner (ss_cold's), with
+the settling check of ``doc/settling.rst``. The model's transient costs 0.015 to 0.022 s per ns,
+a thirtieth to a fortieth of the extracted core's. The model's best code goes to transistors
+at this corner, with its own settling check. At tt the pair off runs at the same time, in a
+deck of its own beside the pick's. The -35 and -25 dBm levels and the floor are read outside
+CI by ``make levels`` (``two_tone.py --levels``). The bench prints the map (``model_code_NN_dbm``), the pick
 (``model_code``), ``best_code``, ``best_dbm``, ``model_dbm`` and ``model_error_db``.
 
 ``iip3_held`` runs the sweeps and the model's map at 27 C and 1.2 V of the corner's process,

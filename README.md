@@ -98,33 +98,36 @@ three cells.
 ## Results
 
 All figures in this section come from one run unless they name another: `bash .ci/run` on a
-clean clone of commit d43843f, on 2026-12-24, with an empty HOME. Its verdicts were SIGNOFF
-PASS for `active_core` and for `arete_linear`. Every analog bench simulates the extracted
-active core (capacitance only) with `bias_ref`, `lna_match` and the coils on the schematic, so
-`signoff` prints each row of `arete_linear` as met "on the schematic", because part of the
-netlist is schematic. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and
-ff_hot, over trim codes 0 and 15 where the row says so. The aims are the project's own stretch
-rows beyond the specification (`signoff/arete_linear.toml`). They gate nothing.
+clean clone of commit d535733, on 2026-12-25, with an empty HOME. Its verdicts were SIGNOFF
+PASS for `active_core`, `bias_ref`, `lna_match` and `arete_linear`. Every analog bench of
+`arete_linear` simulates the three drawn cells extracted from their layouts (capacitance), with
+the coils, the wires between the cells and the mixer load on the schematic. The worst corner
+is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot, over trim codes 0 and 15 where the row
+says so. The aims and the power-down rows are the project's own rows beyond the specification
+(`signoff/arete_linear.toml`); the aims gate nothing, and the power-down rows are binding.
 
 | row | limit | aim | tt | worst corner | status |
 |---|---|---|---|---|---|
-| gain | >= 10 dB | >= 12 dB (`gain_aim`) | 14.09 dB | 12.36 dB (ss_cold) | met, aim met |
+| gain | >= 10 dB | >= 12 dB (`gain_aim`) | 13.86 dB | 12.07 dB (ss_cold) | met, aim met |
 | noise_figure | <= 4.5 dB | <= 1.9 dB at tt | 1.72 dB | 2.13 dB (ss_hot) | met, aim met |
-| s11 | <= -7 dB | <= -14 dB (`s11_aim`) | -17.7 dB | -14.24 dB (ss_cold) | met, aim met |
-| k_factor | >= 1 | | 26.5 | 20.3 (ff_hot) | met |
-| delta | <= 1 | | 0.972 | 0.975 (ss_cold) | met |
-| iip3_best | >= -4 dBm | >= 10 dBm at tt (`iip3_aim`) | 11.22 dBm (code 6) | 1.34 dBm (ss_hot, code 7) | met, aim met |
-| iip3_held | >= -6 dBm | >= 4 dBm (`held_aim`) | 11.22 dBm (code 6) | 1.14 dBm (ss_hot, code 5) | met, aim missed at ss_hot and ff_hot |
-| IM3 sideband balance at the best code | | <= 3 dB at tt (`im3_balance`) | 2.26 dB | tt only | aim met |
-| supply_power | <= 16 mW | <= 11.5 mW at tt | 10.64 mW | tt only | met, aim met |
-| cancellation_gain (stretch) | >= 6 dB | | 10.32 dB | tt only | met |
-| input_p1db (stretch) | >= -18 dBm | | -10.93 dBm | -11.96 dBm (ss_hot) | met |
-| model_agreement | <= 1.5 dB | | 0.44 dB (model 11.66, transistors 11.22 dBm) | tt only | met |
-| dac_monotonic | >= 0.1 LSB, 20 seeds | | 0.384 LSB | 0.253 LSB (ff_cold, seed 5) | met |
+| s11 | <= -7 dB | <= -14 dB (`s11_aim`) | -16.4 dB | -14.21 dB (ss_cold) | met, aim met |
+| k_factor | >= 1 | | 1.76 | 1.61 (ff_hot) | met |
+| delta | <= 1 | | 0.973 | 0.976 (ss_cold) | met |
+| iip3_best | >= -4 dBm | >= 10 dBm at tt (`iip3_aim`) | 11.83 dBm (code 6) | 1.72 dBm (ss_hot, code 7) | met, aim met |
+| iip3_held | >= -6 dBm | >= 4 dBm (`held_aim`) | 11.83 dBm (code 6) | 1.51 dBm (ss_hot, code 5) | met, aim missed at ss_hot and ff_hot |
+| IM3 sideband balance at the best code | | <= 3 dB at tt (`im3_balance`) | 1.69 dB | tt only | aim met |
+| supply_power | <= 16 mW | <= 11.5 mW at tt | 10.66 mW | tt only | met, aim met |
+| cancellation_gain (stretch) | >= 6 dB | | 10.60 dB | tt only | met |
+| input_p1db (stretch) | >= -18 dBm | | -10.81 dBm | -11.50 dBm (ss_hot) | met |
+| model_agreement | <= 1.5 dB | | 0.25 dB (model 11.58, transistors 11.83 dBm) | tt only | met |
+| dac_monotonic | >= 0.1 LSB, 20 seeds | | 0.380 LSB | 0.261 LSB (ff_cold) | met |
 | startup_fast | >= 0.95 | | 1.00 | 1.00 | met |
 | startup_slow | >= 0.95 | | 1.00 | 1.00 | met |
-| function_tt | >= 10 dB | | 14.37 dB | tt only | met |
-| function | >= 10 dB | | 14.37 dB | 12.57 dB (ss_cold) | met |
+| startup_en | >= 0.95 | | 1.00 | 1.00 | met |
+| pd_current_tt, pd_current | <= 1 uA at tt, <= 5 uA | | 0.036 uA | 0.95 uA (ff_hot) | met |
+| turn_on | <= 1000 ns | | 490 ns | 690 ns (ss_hot) | met |
+| function_tt | >= 10 dB | | 13.99 dB | tt only | met |
+| function | >= 10 dB | | 13.99 dB | 12.29 dB (ss_cold) | met |
 | logic_bench | 0 failures, 110 checks | | 0 | no corners | met |
 | logic_reset | 0 unknown outputs | | 0 | no corners | met |
 | flow_route | 0 violations | | 0 | flow's own corners | met |
@@ -132,30 +135,42 @@ rows beyond the specification (`signoff/arete_linear.toml`). They gate nothing.
 | flow_slack_fast | >= 0 ns | | 0.194 ns (hold) | 1.32 V, -40 C library | met |
 
 `signoff/active_core.toml` judges the `function` row again with the core's DRC, LVS and
-extraction. In the `function` bench the trim register's RTL runs under `d_cosim` in Icarus
-from its reset at power-up and drives the trim pins through 1 kohm with 100 ps edges. The
-faults `dac_msb_short` (`dac_monotonic` reads -0.091 LSB at ff_cold), `startup_dead`
-(`startup_fast` reads 3.0e-5 at ss_cold), `reset_value` (`logic_bench` reads 9 failures) and
-`layout_tie` (the LU.b check of `make rules`) were each caught.
+extraction, and `signoff/bias_ref.toml` and `signoff/lna_match.toml` judge `startup_fast` and
+`s11` with DRC, LVS, extraction and LEF abstracts of their cells. In the `function` bench the
+trim register's RTL runs under `d_cosim` in Icarus from its reset at power-up and drives the
+trim pins through 1 kohm with 100 ps edges. The faults `dac_msb_short` (`dac_monotonic` reads
+-0.120 LSB at ff_cold), `startup_dead` (`startup_fast` reads 1.7e-3 at ss_cold),
+`pd_clamp_polarity` (`pd_current` reads 8.23 uA at ff_hot), `reset_value` (`logic_bench` reads 9
+failures) and `layout_tie` (the LU.b check of `make rules`) were each caught. `startup_dead`
+reads 1.7e-3 and not near 2.8e-5 as on the schematic, because on the 100 ns ramp the drawn
+reference starts partly through its own wiring (`doc/failures.rst`, "Reference started by its
+own wiring"); `signoff/pending` lists it.
 
-One aim is missed. With the held code the IIP3 reads 1.14 dBm at ss_hot and 3.45 dBm at
-ff_hot, against the aim of 4 dBm. At those corners even the best code reads only 1.34 and
-3.55 dBm with both sidebands within 0.11 dB, so no law of the DAC's current can reach the aim
+Against the run of d43843f, whose bias reference and matching network were schematic, the
+extracted matching network lowered the gain by 0.2 to 0.3 dB and S11 at tt from -17.7 to
+-16.4 dB, and Rollett's K fell from 26.5 to 1.76 at tt and 1.61 at ff_hot, still above 1 with
+|Delta| at 0.97: the drawn network adds coupling between the input and the output. The IIP3
+at the best code rose from 11.22 to 11.83 dBm at tt.
+
+One aim is missed. With the held code the IIP3 reads 1.51 dBm at ss_hot and 3.76 dBm at
+ff_hot, against the aim of 4 dBm. At those corners even the best code reads only 1.72 and
+3.85 dBm with both sidebands within 0.1 dB, so no law of the DAC's current can reach the aim
 there. The three attempts are in `doc/failures.rst`, and the row stays in `signoff/pending`.
 
 The tanks were retuned on the extracted core so that ss_cold, the corner whose resonances sit
 lowest, meets the gain and S11 aims (`doc/design_review.rst`, T5). `make wide` sweeps gain
 and S11 from 1.8 to 3.2 GHz at tt, ss_cold and ff_hot for codes 0 and 15 on the extracted
-core (record of commit 23cb838, outside CI). At code 0 the gain peaks at 2.38, 2.46 and
-2.56 GHz and S11 is lowest at 2.42, 2.49 and 2.57 GHz at ss_cold, tt and ff_hot.
+core (record of commit 23cb838, outside CI, matching network on the schematic). At code 0 the
+gain peaks at 2.38, 2.46 and 2.56 GHz and S11 is lowest at 2.42, 2.49 and 2.57 GHz at ss_cold,
+tt and ff_hot.
 
 ![wide sweep](doc/wide_sweep.png)
 
 The two IM3 sidebands come within 3 dB because QA's emitters return to a tap 40 % of the way
 down Ls and not to M1's source. `doc/sidebands.rst` records how the lower sideband was traced
 (the model with each device's second-order terms removed, and ideal shorts at 2f0 and at the
-beat on each node) and what each fix read. At tt and code 6 the sidebands read 11.22 and
-13.47 dBm (7.8 and 4.7 uV at the mixer gate), against 5.91 and 8.94 dBm at code 10 before the
+beat on each node) and what each fix read. At tt and code 6 the sidebands read 11.83 and
+13.52 dBm (6.6 and 4.5 uV at the mixer gate), against 5.91 and 8.94 dBm at code 10 before the
 tap (`signoff sim` on commit 23cb838).
 
 ### Trim
@@ -169,22 +184,22 @@ corner. In the CI run:
 
 | corner | model's pick | model there | transistors there | lower, upper sideband | held code, IIP3 |
 |---|---|---|---|---|---|
-| tt | 6 | 11.66 dBm | 11.22 dBm | 11.22, 13.47 dBm | 6, 11.22 dBm |
-| ss_cold | 5 | 6.37 dBm | 7.00 dBm | 9.96, 7.00 dBm | 5, 7.00 dBm |
-| ss_hot | 7 | 1.34 dBm | 1.34 dBm | 1.44, 1.34 dBm | 5, 1.14 dBm |
-| ff_cold | 7 | 8.56 dBm | 7.77 dBm | 7.77, 7.90 dBm | 6, 7.10 dBm |
-| ff_hot | 7 | 4.00 dBm | 3.55 dBm | 3.58, 3.55 dBm | 6, 3.45 dBm |
+| tt | 6 | 11.58 dBm | 11.83 dBm | 11.83, 13.52 dBm | 6, 11.83 dBm |
+| ss_cold | 5 | 6.42 dBm | 7.45 dBm | 10.51, 7.45 dBm | 5, 7.45 dBm |
+| ss_hot | 7 | 1.35 dBm | 1.72 dBm | 1.82, 1.72 dBm | 5, 1.51 dBm |
+| ff_cold | 7 | 8.60 dBm | 8.07 dBm | 8.07, 8.36 dBm | 6, 7.57 dBm |
+| ff_hot | 7 | 4.00 dBm | 3.85 dBm | 3.87, 3.85 dBm | 6, 3.76 dBm |
 
-The model is within 0.8 dB of the transistors at every corner; only tt is a row. The model's
+The model is within 1.1 dB of the transistors at every corner; only tt is a row. The model's
 map at every corner, in the same run, is below (IIP3 in dBm, model, extracted core), and
 `doc/code_map.png` plots it with the transistors' reads at the best and the held code.
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9 | 1.5 | 3.1 | 4.9 | 7.1 | 9.7 | **11.7** | 10.7 | 9.3 | 8.4 | 7.9 | 7.6 | 7.4 | 7.4 | 7.3 | 7.4 |
-| ss_cold | 0.6 | 1.1 | 2.6 | 4.4 | 6.2 | **6.4** | 5.1 | 3.8 | 2.8 | 2.0 | 1.5 | 1.0 | 0.6 | 0.3 | 0.0 | -0.2 |
-| ss_hot | -1.2 | -0.8 | -0.1 | 0.5 | 0.9 | 1.2 | 1.3 | **1.3** | 1.3 | 1.2 | 1.1 | 0.9 | 0.8 | 0.6 | 0.4 | 0.3 |
-| ff_cold | 3.1 | 3.3 | 4.0 | 4.7 | 5.6 | 6.6 | 7.7 | **8.6** | 8.4 | 7.8 | 6.9 | 6.2 | 5.5 | 4.9 | 4.3 | 3.9 |
+| tt | 0.9 | 1.5 | 3.1 | 4.9 | 7.0 | 9.6 | **11.6** | 10.7 | 9.4 | 8.5 | 8.0 | 7.7 | 7.5 | 7.4 | 7.4 | 7.4 |
+| ss_cold | 0.6 | 1.0 | 2.5 | 4.3 | 6.0 | **6.4** | 5.2 | 3.9 | 2.9 | 2.1 | 1.6 | 1.1 | 0.7 | 0.4 | 0.1 | -0.1 |
+| ss_hot | -1.2 | -0.8 | -0.1 | 0.5 | 0.9 | 1.2 | 1.3 | **1.4** | 1.3 | 1.2 | 1.1 | 0.9 | 0.8 | 0.6 | 0.5 | 0.3 |
+| ff_cold | 3.1 | 3.3 | 4.0 | 4.8 | 5.8 | 6.9 | 8.0 | **8.6** | 8.2 | 7.4 | 6.5 | 5.8 | 5.1 | 4.5 | 4.0 | 3.6 |
 | ff_hot | 0.8 | 1.2 | 2.1 | 2.8 | 3.4 | 3.7 | 4.0 | **4.0** | 4.0 | 3.9 | 3.8 | 3.6 | 3.5 | 3.3 | 3.1 | 2.9 |
 
 ![code map](doc/code_map.png)
@@ -213,10 +228,43 @@ Every held code lies within two codes of its corner's best code, and every best 
 5 to 7, inside the 2 to 13 that the trim range keeps clear. The law rests on the ratio of rsil
 to rppd, which the kit's resistor corners move (`doc/crossings.rst`).
 
-At tt and code 6 the IIP3 reads 10.29 dBm with -35 dBm tones and 9.67 dBm with -25 dBm tones,
-an IM3 slope of 3.12 dB/dB. The IM3 with -60 dBm tones, which bounds the numerical floor, lies
-88 dB below the IM3 that an IIP3 at the -4 dBm limit would give at -30 dBm. With the pair off
-the IIP3 reads 0.90 dBm, so the cancellation gains 10.32 dB.
+With the pair off the IIP3 reads 1.23 dBm at tt, so the cancellation gains 10.60 dB. CI reads
+the pair off beside the best code, and the -35 and -25 dBm levels and the -60 dBm floor are a
+record outside CI, `make levels` (`design/levels.toml`), which feeds the datasheet's two-tone
+plot. In the CI run of d43843f, which still read them, the IIP3 at tt and code 6 was 10.29 dBm
+with -35 dBm tones and 9.67 dBm with -25 dBm tones, an IM3 slope of 3.12 dB/dB, and the IM3 with
+-60 dBm tones, which bounds the numerical floor, lay 88 dB below the IM3 that an IIP3 at the
+-4 dBm limit would give at -30 dBm.
+
+### Modes, power-down and turn-on
+
+| mode | `en` | `lin_en` | supply current at tt (without the mixer) | worst corner |
+|---|---|---|---|---|
+| normal, code 15 | 1 | 1 | 8.89 mA | tt only |
+| pair off | 1 | 0 | 8.77 mA | tt only |
+| power-down | 0 | any | 0.036 uA | 0.95 uA (ff_hot) |
+
+The normal and pair-off currents come from the `power` bench after power-up, and the
+power-down current from the `pd` bench: `en` low from the start, a 100 us transient read over
+its last 20 us and checked against the 20 us before, with the mixer on a supply of its own.
+While `en` is low the mirrors of both references are off, the start-up stack's path is cut,
+and XMCLAMP holds `ilna` at vss, so that MB cannot turn XMOUT's leakage into a gate voltage that
+M1 copies 26 times (`doc/design_review.rst`, T3). The figure includes M1's own off-current.
+The planted fault `pd_clamp_polarity` drives the clamp from the wrong polarity of `en`, and
+`pd_current` reads 8.23 uA at ff_hot under it.
+
+The `turn_on` bench holds the supply up, raises `en` at 30 ns and reads the gain from tone
+bursts of 22 ns, one before `en` and then every 100 ns from 300 ns to 1 us, and again at 1.6 and
+1.7 us, where the gain must agree within 0.05 dB. Turn-on ends at the first burst after the last
+one more than 0.5 dB from the final gain, so each figure is an upper bound, by up to 100 ns: 490
+ns at tt and ss_cold, 690 ns at ss_hot, 290 ns at ff_cold and 390 ns at ff_hot. `ilna` settles
+within 1 % in 305 to 681 ns after `en` (`startup` bench, `ilna_on_ns`), and QA's bias in 1379 to
+2027 ns (`pair_on_ns`), because the DAC reference's long devices settle slowly
+(`doc/failures.rst`, "The pair's bias after en"). QA's bias barely moves the gain, but the IIP3
+of the first 2.1 us after `en` is not specified. The `function` bench starts the whole IP in
+power-down at every corner, raises `en` at 120 ns and reads its gain at the end, with the trim
+register's RTL driving the pins. The `startup` bench also starts the reference from `en` with
+the supply up: `startup_en` reads 1.00 at every corner.
 
 ### Noise, currents and matching
 
@@ -246,11 +294,12 @@ against QB move no row near its limit.
 The `startup` bench powers `bias_ref` with the drawn core as its load on a 100 ns and a 1 ms
 ramp. A 1 ms ramp starts the reference by leakage alone at every corner, so it does not show a
 dead start-up. The 100 ns ramp at ss_cold does, and that is where `startup_dead` fails. The
-bench also prints `zero_state_ratio`, the reference's current held in its zero-current state
-at full supply as a share of its on state. In the CI run it is 8.0e-6 at ss_cold, 4.5e-4 at
-tt and 6.4e-3 at ff_hot. The start-up circuit is needed wherever that share is small. The
-DAC's reference has a start-up of its own, and the bench reads its current after both ramps as
-well (`dac_fast_ratio`, `dac_slow_ratio`), 1.00 at every corner in the same run.
+bench also prints `zero_state_ratio`, the reference's current held in its zero-current state at
+full supply as a share of its on state. In the CI run it is 5.5e-6 at ss_cold, 4.4e-4 at tt and
+6.3e-3 at ff_hot, with the reference extracted. The start-up circuit is needed wherever that
+share is small. The DAC's reference has a start-up of its own, and the bench reads its current
+after both ramps as well (`dac_fast_ratio`, `dac_slow_ratio`), 1.00 at every corner in the same
+run.
 
 ngspice prints "The temperature limiting function received NaN" at each bench's first
 operating point. It comes from the npn13G2 instances at zero current, while dynamic gmin
@@ -293,7 +342,8 @@ machine, against the 30 minutes it must stay within. The two configurations run 
 `signoff run` took 368 s for `active_core` and 1710 s for `arete_linear` (1439 s of benches and
 270 s of faults), and the pytests 31 s. `signoff` shares its slots evenly among the three
 faults, so `make test` gives it one slot more than the cores, and the `p1db` bench runs its two
-codes in two ngspice runs side by side. The clean-clone run of commit 7c22868, before those steps, took 1948 s.
+codes in two ngspice runs side by side. The clean-clone run of commit 7c22868, before those
+steps, took 1948 s.
 
 ## Repository
 
