@@ -205,9 +205,19 @@ Results
      - date
    * - CI
      - ``bash .ci/run`` on a clean clone with an empty HOME, which gave SIGNOFF PASS for
-       ``active_core`` and for ``arete_linear``, in 1758 s on 8 cores
+       ``active_core``, ``bias_ref``, ``lna_match`` and ``arete_linear``
+     - a924cbf
+     - 2026-12-25
+   * - CI of d43843f
+     - the same, before ``bias_ref`` and ``lna_match`` were drawn; the plots below and the
+       -35 and -25 dBm levels come from it
      - d43843f
      - 2026-12-24
+   * - cost
+     - one 60 ns two-tone at tt through ``design/cost.toml`` (core drawn) and
+       ``design/cost_drawn.toml`` (every leaf drawn), outside CI
+     - ee54efe
+     - 2026-12-25
    * - wide
      - ``make wide``: gain and S11 from 1.8 to 3.2 GHz on the extracted core, outside CI
      - 23cb838
@@ -494,7 +504,7 @@ at 2.42, 2.49 and 2.57 GHz at ss_cold, tt and ff_hot for code 0.
 Modes
 -----
 
-.. list-table:: Modes, supply current from ``vdd`` without the mixer (CI run of <CI_COMMIT>)
+.. list-table:: Modes, supply current from ``vdd`` without the mixer (CI run of a924cbf)
    :header-rows: 1
 
    * - mode
@@ -507,7 +517,7 @@ Modes
      - 1
      - 1
      - the held code
-     - <NORMAL_MA> mA at code 15
+     - 8.89 mA at code 15
      - the pair cancels the input device's third-order term, and every row of the table applies
    * - after reset
      - 1
@@ -519,14 +529,14 @@ Modes
      - 1
      - 0
      - any
-     - <PAIROFF_MA> mA
+     - 8.77 mA
      - the DAC is off and QA carries no current. IIP3 falls by the cancellation gain of the
        results.
    * - power-down
      - 0
      - any
      - any
-     - <PD_TT> uA, at most <PD_MAX> uA at any corner
+     - 0.036 uA, at most 0.95 uA at any corner
      - the references, the DAC and the amplifier are off and ``ilna`` is clamped to vss
 
 The normal and pair-off currents come from the ``power`` bench after power-up at code 15, and
@@ -534,11 +544,11 @@ the power-down current from the ``pd`` bench, whose mixer sits on a supply of it
 pair-off mode only IIP3 at tt was read; its gain and noise figure were not simulated.
 
 After ``en`` rises, with the supply up, the gain comes within 0.5 dB of its final value within
-<TON_TT> ns at tt and <TON_MAX> ns at <TON_MAX_CORNER>, the slowest corner (``turn_on`` bench, read
+490 ns at tt and 690 ns at ss_hot, the slowest corner (``turn_on`` bench, read
 from tone bursts every 100 ns, so each figure is an upper bound by up to 100 ns). ``ilna``
-settles within 1 % in <ILNA_ON> ns, but QA's bias takes <PAIR_ON> ns after ``en``, because the
+settles within 1 % in 305 to 681 ns, but QA's bias takes 1379 to 2027 ns after ``en``, because the
 DAC reference's cores settle slowly (``startup`` bench, ``ilna_on_ns`` and ``pair_on_ns``). QA's
-bias barely moves the gain, but the IIP3 of the first <PAIR_ON_MAX> us after ``en`` is not
+bias barely moves the gain, but the IIP3 of the first 2.1 us after ``en`` is not
 specified.
 
 Trim
@@ -758,7 +768,7 @@ Layout
 
 Three leaf cells are drawn, each by a short script in ``layout/`` that takes its devices and nets
 from the block's schematic, and each with a LEF abstract. All three were DRC and LVS clean, and
-extracted, in the CI run of <CI_COMMIT>, and ``make rules`` (LU.b and the wide-metal spacing)
+extracted, in the CI run of a924cbf, and ``make rules`` (LU.b and the wide-metal spacing)
 passed on each.
 
 .. list-table:: Drawn cells, areas as ``signoff`` reports them
@@ -813,8 +823,11 @@ The CI run of d43843f reports the same 479 um2 and the same slacks.
 Plots
 -----
 
-The plots are written by ``doc/plots.py`` (``make datasheet RUN=... NOISE_RUN=...``) from the
-records of the runs named in each caption.
+The plots are written by ``doc/plots.py`` (``make datasheet RUN=... NOISE_RUN=...
+LEVELS_RUN=...``) from the records of the runs named in each caption. They come from the CI run
+of d43843f, whose bias reference and matching network were on the schematic, and were not
+drawn again from the later run; its gain is 0.2 to 0.3 dB lower and its S11 at tt 1.3 dB
+higher, as the table gives.
 
 .. figure:: ac_gain.png
    :alt: gain against frequency

@@ -184,7 +184,7 @@ T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``.
        single tones take 16 ps steps, the iip3 bench's decks run side by side, and the -35 and
        -25 dBm levels, the slope and the floor at tt became a record outside CI (``make
        levels``). ``make test`` prints each configuration's seconds.
-     - The clean-clone CI run of <CI_COMMIT>: <CI_TOTAL> s in all, with <CI_CONFIGS>.
+     - The clean-clone CI run of a924cbf: 1740 s in all, with ``arete_linear`` 1681 s, ``active_core`` 898 s, ``bias_ref`` 129 s and ``lna_match`` 124 s, side by side.
    * - T2
      - Once ``bias_ref`` is drawn, ``startup_dead`` patches ``ip/bias_ref.sp`` while
        ``startup`` simulates the unchanged GDS, so the fault reads about 1.00 and is reported
@@ -192,7 +192,7 @@ T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``.
      - high
      - ``layout/bias_ref.py`` takes its devices and nets from ``ip/bias_ref.sp`` and the fault
        has ``build = "make layout"``, so the fault's copy extracts the patched reference. It
-       reads <SD_READ> at ss_cold in the CI run of <CI_COMMIT>, against 1.00 on the clean tree, not
+       reads 1.7e-3 at ss_cold in the CI run of a924cbf, against 1.00 on the clean tree, not
        near 2.8e-5: on the 100 ns ramp the reference starts partly through its own wiring. Two
        redraws moved every NMOS mirror gate beside a quiet net and took the figure from 1.00 to
        1.5e-4, and the single-finger mirror's redraw to 1.7e-3 (``doc/failures.rst``,
@@ -210,8 +210,8 @@ T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``.
        are on ``en``, which cuts its path, its sense nodes are held at vdd so that the start-up
        devices stay off, and XMCLAMP holds ``ilna`` at vss. The
        ``pd`` bench reads the supply current from the last 20 us of a 100 us transient, checked
-       against the 20 us before, with the mixer on its own supply: <PD_TT> uA at tt and at most
-       <PD_MAX> uA (<PD_MAX_CORNER>) in the CI run of <CI_COMMIT>, M1's own off-current included,
+       against the 20 us before, with the mixer on its own supply: 0.036 uA at tt and at most
+       0.95 uA (ff_hot) in the CI run of a924cbf, M1's own off-current included,
        so the cascode gate needed no switch. The planted fault ``pd_clamp_polarity`` drives the
        clamp from ``en`` in place of its inverse and fails ``pd_current``.
      - ``pd_current_tt`` and ``pd_current`` at every corner, ``turn_on`` and ``startup_en``,

@@ -98,7 +98,7 @@ three cells.
 ## Results
 
 All figures in this section come from one run unless they name another: `bash .ci/run` on a
-clean clone of commit d535733, on 2026-12-25, with an empty HOME. Its verdicts were SIGNOFF
+clean clone of commit a924cbf, on 2026-12-25, with an empty HOME. Its verdicts were SIGNOFF
 PASS for `active_core`, `bias_ref`, `lna_match` and `arete_linear`. Every analog bench of
 `arete_linear` simulates the three drawn cells extracted from their layouts (capacitance), with
 the coils, the wires between the cells and the mixer load on the schematic. The worst corner
@@ -185,9 +185,9 @@ corner. In the CI run:
 | corner | model's pick | model there | transistors there | lower, upper sideband | held code, IIP3 |
 |---|---|---|---|---|---|
 | tt | 6 | 11.58 dBm | 11.83 dBm | 11.83, 13.52 dBm | 6, 11.83 dBm |
-| ss_cold | 5 | 6.42 dBm | 7.45 dBm | 10.51, 7.45 dBm | 5, 7.45 dBm |
+| ss_cold | 5 | 6.41 dBm | 7.45 dBm | 10.51, 7.45 dBm | 5, 7.45 dBm |
 | ss_hot | 7 | 1.35 dBm | 1.72 dBm | 1.82, 1.72 dBm | 5, 1.51 dBm |
-| ff_cold | 7 | 8.60 dBm | 8.07 dBm | 8.07, 8.36 dBm | 6, 7.57 dBm |
+| ff_cold | 7 | 8.59 dBm | 8.07 dBm | 8.07, 8.36 dBm | 6, 7.57 dBm |
 | ff_hot | 7 | 4.00 dBm | 3.85 dBm | 3.87, 3.85 dBm | 6, 3.76 dBm |
 
 The model is within 1.1 dB of the transistors at every corner; only tt is a row. The model's
@@ -197,7 +197,7 @@ map at every corner, in the same run, is below (IIP3 in dBm, model, extracted co
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.9 | 1.5 | 3.1 | 4.9 | 7.0 | 9.6 | **11.6** | 10.7 | 9.4 | 8.5 | 8.0 | 7.7 | 7.5 | 7.4 | 7.4 | 7.4 |
-| ss_cold | 0.6 | 1.0 | 2.5 | 4.3 | 6.0 | **6.4** | 5.2 | 3.9 | 2.9 | 2.1 | 1.6 | 1.1 | 0.7 | 0.4 | 0.1 | -0.1 |
+| ss_cold | 0.6 | 1.0 | 2.5 | 4.3 | 6.1 | **6.4** | 5.2 | 3.9 | 2.9 | 2.1 | 1.5 | 1.1 | 0.7 | 0.4 | 0.1 | -0.1 |
 | ss_hot | -1.2 | -0.8 | -0.1 | 0.5 | 0.9 | 1.2 | 1.3 | **1.4** | 1.3 | 1.2 | 1.1 | 0.9 | 0.8 | 0.6 | 0.5 | 0.3 |
 | ff_cold | 3.1 | 3.3 | 4.0 | 4.8 | 5.8 | 6.9 | 8.0 | **8.6** | 8.2 | 7.4 | 6.5 | 5.8 | 5.1 | 4.5 | 4.0 | 3.6 |
 | ff_hot | 0.8 | 1.2 | 2.1 | 2.8 | 3.4 | 3.7 | 4.0 | **4.0** | 4.0 | 3.9 | 3.8 | 3.6 | 3.5 | 3.3 | 3.1 | 2.9 |
@@ -337,13 +337,15 @@ The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed of
 OPEN means that everything that failed stands in `signoff/pending`, which lists every row
 not met and every part not built yet.
 
-The whole `.ci/run` took 1758 s on 8 cores in the run above, with nothing else running on the
-machine, against the 30 minutes it must stay within. The two configurations run side by side.
-`signoff run` took 368 s for `active_core` and 1710 s for `arete_linear` (1439 s of benches and
-270 s of faults), and the pytests 31 s. `signoff` shares its slots evenly among the three
-faults, so `make test` gives it one slot more than the cores, and the `p1db` bench runs its two
-codes in two ngspice runs side by side. The clean-clone run of commit 7c22868, before those
-steps, took 1948 s.
+The whole `.ci/run` took 1740 s on 8 cores in the run above, with nothing else running on the
+machine, against the 30 minutes it must stay within. The four configurations run side by side,
+and `make test` prints each one's seconds: `signoff run` took 898 s for `active_core`, 1681 s for
+`arete_linear` (1590 s of benches and 90 s of faults), 129 s for `bias_ref` and 124 s for
+`lna_match`, and the pytests 27 s. `signoff` shares its slots evenly among `arete_linear`'s four
+faults, so `make test` gives it four slots a core, and the `iip3` and `p1db` benches run their
+decks side by side. The clean-clone run of commit ee54efe, the first with every leaf drawn, was
+stopped after 50 minutes, and that of d535733 took 1839 s (`doc/failures.rst`, "A tone through
+turn-on in every function run", and `doc/design_review.rst`, T1).
 
 ## Repository
 
