@@ -318,7 +318,7 @@ when one of them is missing.
 
 | command | what it does |
 |---|---|
-| `make` | runs every bench at tt with `signoff sim` and prints one table of their rows |
+| `make` | runs every bench at tt in one `signoff sim` call, side by side with one ngspice thread each, and prints one table of their rows; in a fresh clone of a924cbf with an empty HOME it took 370 s on 8 cores |
 | `make test` | the test command: the pytests, `make rules`, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make layout` | writes `ip/trim_dac.sp`, and the GDS of `active_core`, `bias_ref` and `lna_match` in `build/gds/` with their LEF abstracts in `build/lef/` |
 | `make rules` | the project's own LU.b and wide-metal spacing measure on each drawn cell's GDS |
