@@ -370,3 +370,15 @@ Trim code read a hair below 8
    voltage within its own expression. All 20 seeds then converge at ss_cold, with the least step
    at 0.298 LSB, and tt reads as before, 0.380 to 0.433 LSB (``signoff sim`` of ``dac`` at both
    corners on the tree of 08721d4 with the change).
+
+Input and output side by side in the matching network
+   The first drawing of ``lna_match`` set C_IN's column 0.8 um from the column of C_T and C_O.
+   Extraction put 3.3 fF between ``out`` and ``rfin``, where the TopMetal1 plates faced each
+   other across 2.5 um, and 1.6 fF between ``gin`` and ``rfout``. That path carried the output
+   back to the input: Rollett's K fell from 26.5 to 1.76 at tt and 1.61 at ff_hot, and S11 at tt
+   rose from -17.7 to -16.4 dB (clean-clone run of ``.ci/run`` on commit a924cbf). A vss strip
+   on Metal5 and TopMetal1 now runs between the two columns, from the vss rail to the top edge.
+   No coupling between the input's nets and the output's is left in the extraction, and K reads
+   26.5 at tt and at least 20.3 at every corner, with the gain at 14.05 dB at tt and 12.20 dB at
+   ss_cold (``signoff sim`` of ``sparam`` and ``ac`` at each corner, tree of commit 9459f91 with
+   the strip).

@@ -13,6 +13,13 @@ SCHEMATIC = ROOT / "ip" / "lna_match.sp"
 EDGE = 1.0
 RAIL = 4.0
 PLATE_GAP = 0.8
+# A vss shield on Metal5 and TopMetal1 runs between C_IN and the out column: with the columns
+# 0.8 um apart, rfin's plate saw out's across 2.5 um of TopMetal1 gap (3.3 fF extracted) and
+# Rollett's K fell from 26 to 1.8. The strip is TM1_a wide and clears the plates by M5.f on
+# Metal5 and by more than TM1_b on TopMetal1 (C_T's TopMetal1 sits 0.59 um inside its plate).
+SHIELD = 2.0
+SHIELD_LEFT = 1.0
+SHIELD_RIGHT = 1.2
 TAB = 12.0
 STACK = 2.0
 
@@ -58,11 +65,14 @@ def main():
     vss_rail = rect(METAL5, 0, plates.y1 - 0.2, width, plates.y1 - 0.2 + RAIL)
     rect(METAL5, plates.x0, plates.y0, second.box(METAL5).x1, vss_rail.y0 + 0.1)
 
-    # C_IN at the left edge, C_T on the vss rail beside it and C_O over C_T
+    # C_IN at the left edge, the shield, C_T on the vss rail beside it and C_O over C_T
     cin = place_mim(devices["XCIN"], EDGE + enclosure, vss_rail.y1 + PLATE_GAP + enclosure)
-    ct = place_mim(devices["XCT"], cin.box(METAL5).x1 + PLATE_GAP + enclosure, vss_rail.y1 - 0.2 + enclosure)
+    shield_x0 = snap(cin.box(METAL5).x1 + SHIELD_LEFT)
+    ct = place_mim(devices["XCT"], shield_x0 + SHIELD + SHIELD_RIGHT + enclosure, vss_rail.y1 - 0.2 + enclosure)
     co = place_mim(devices["XCO"], ct.box(MIM).x0, ct.box(METAL5).y1 + PLATE_GAP + enclosure)
     height = snap(max(cin.box(METAL5).y1, co.box(METAL5).y1) + EDGE)
+    rect(METAL5, shield_x0, vss_rail.y0, shield_x0 + SHIELD, height)
+    vias(5, 6, shield_x0, vss_rail.y1, shield_x0 + SHIELD, height)
 
     # R_Q right of C_T, its out end under the join of C_T's and C_O's top plates, and its vdd end
     # dropping on TopMetal1 to C_B2's top plate
