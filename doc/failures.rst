@@ -382,3 +382,22 @@ Input and output side by side in the matching network
    26.5 at tt and at least 20.3 at every corner, with the gain at 14.05 dB at tt and 12.20 dB at
    ss_cold (``signoff sim`` of ``sparam`` and ``ac`` at each corner, tree of commit 9459f91 with
    the strip).
+
+Tied dummies in every transient
+   The CI run of commit 9459f91 failed after 1975 s, and a clean-clone run of ``.ci/run`` on it,
+   alone on the machine, failed too: at ss_cold the ``iip3``, ``iip3_held`` and ``p1db`` benches
+   had not finished after the 30 minutes that ``signoff`` allows a run, and ``arete_linear``
+   took 1925 s. The configurations' runs all start
+   together and share the 8 cores, so each long run ends near the time of the whole: the CPU
+   time of the benches, about 8 x 1700 s, had reached the time-out. Two causes took most of it.
+   The extracted core held 64 PMOS dummy fingers of the DAC array, each tied to vdd on every
+   terminal and each a PSP instance in every transient. They are now gates on field oxide, as in
+   the bias reference, and the extracted core holds 269 devices in place of 333. With the
+   dummies removed from the extracted netlist by hand, the ``function`` run at tt took 69 s in
+   place of 86 s and read the same gain to 0.1 mdB; with the redrawn array, ``signoff sim`` of
+   ``function`` at tt took 93 s in place of 109 s and read 14.184 dB both ways (tree of commit
+   24fe946 with and without the change). The other cause was ``p1db``'s tolerance: its
+   large-signal tones took steps of the truncation error at the configuration's reltol of
+   1e-4, which the two-tones need for an IM3 80 dB under the tones. At 1e-3 the bench took 474 s
+   of CPU in place of 837 s at tt and 695 s in place of 1194 s at ss_cold, and the compression
+   points moved by 0.008 and 0.03 dB (``signoff sim`` of ``p1db``, tree of commit 24fe946).

@@ -249,15 +249,25 @@ def place_dac(pins, left, y0):
     pair_offsets = [0.19, snap(0.19 + pair_width + 0.58)]
     tracks = [snap(offset + switch_width + SWITCH_GAP / 2) for offset in pair_offsets]
 
-    dac_units = [[place(unit, x0 + column * pitch, y) for column in range(columns)] for y in row_y]
+    # A dummy slot holds only the unit's gates, on field oxide and tied to vdd. With no diffusion
+    # under its poly it is no transistor, so the extracted netlist holds 64 MOS fewer, a fifth of
+    # the time of every transient on the extracted IP (doc/failures.rst, "Tied dummies in every
+    # transient"). Each unit has a diffusion of its own, so no unit loses diffusion to this, and
+    # the edge units keep the gates beside them that the inner ones have.
+    dac_units = [[place(unit, x0 + column * pitch, y) if name else
+                  Placed(unit, x0 + column * pitch - probe(unit).active.x0, y - probe(unit).active.y0, drawn=False)
+                  for column, name in enumerate(row)] for y, row in zip(row_y, grid)]
     pins["dac.vdd_rails"], pins["dac.iref_rails"], pins["dac.drains"], pins["dac.jumpers"] = [], [], {}, []
     for row_index, (y, row) in enumerate(zip(row_y, grid)):
         for device, name in zip(dac_units[row_index], row):
             lower, upper = bands(device)
             if name is None:
-                everything = range(len(device.stripes))
-                gate_bar(device, tie_stripes=everything)
-                stripe_strap(device, everything, lower)
+                for gate in device.gates:
+                    rect(GATPOLY, gate.x0, gate.y0, gate.x1, gate.y1)
+                gate_bar(device, tie_stripes=[0])
+                tie = device.stripes[0]
+                rect(METAL1, tie.x0, device.active.y0, tie.x1, lower[1])
+                stripe_strap(device, [0], lower)
                 continue
             stripe_strap(device, [0, len(device.stripes) - 1], lower)
             gate_strap(gate_bar(device))
