@@ -31,6 +31,12 @@ LONG_TOLERANCE_DB = 0.02
 # each code moved by 0.002 dB against 8 ps steps, and by 0.05 dB at 25 ps (signoff sim of p1db at
 # tt on the tree of commit 08721d4 with this change).
 MAX_STEP = "16p"
+# The configuration's reltol of 1e-4 serves the two-tones, whose IM3 lies 80 dB under the tones.
+# A gain read near compression needs less: at 1e-3 the compression points moved by 0.008 dB at tt
+# and by 0.03 dB at ss_cold, for 57 % and 58 % of the CPU time, since the large levels take
+# steps of the truncation error and not of MAX_STEP (signoff sim of p1db at both corners, tree of
+# commit 24fe946).
+RELTOL = "1e-3"
 LONG_STEP_S = 5e-9
 
 
@@ -81,7 +87,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     levels = LONG_LEVELS_DBM if args.long else LEVELS_DBM
     records = {level: args.long or record_ns(level) for level in levels}
-    head = rf.header()
+    head = rf.header() + f"\n.options reltol={RELTOL}"
     decks = {}
     for code in CODES:
         for index, group in enumerate(shares(levels, records.get)):
