@@ -184,19 +184,18 @@ def off_figures(bench, code):
 
 
 def level_figures(bench, code):
+    """The pair-off figures, and those of the other two levels and the floor."""
     best = bench.reads[code]
     low, high = (bench.read(f"level_m{abs(level):g}", level) for level in CONFIRM_DBM)
-    off = bench.read("off", LEVEL_DBM)
+    figures, off_drifts = off_figures(bench, code)
     sweep = measure.three_level_read([low.read, best.read, high.read])
-    figures = {
+    figures.update({
         "iip3_m35_dbm": low.read.iip3_dbm,
         "iip3_m25_dbm": high.read.iip3_dbm,
         "slope": sweep.slope,
-        "off_dbm": off.read.iip3_dbm,
-        "improvement_db": best.read.iip3_dbm - off.read.iip3_dbm,
         "floor_margin_db": floor_margin_db(bench, best.read),
-    }
-    return figures, [settled.drift_db for settled in (low, high, off)]
+    })
+    return figures, [low.drift_db, high.drift_db] + off_drifts
 
 
 def confirm(bench, pick, extra=None):
