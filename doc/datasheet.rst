@@ -206,11 +206,19 @@ Results
    * - CI
      - ``bash .ci/run`` on a clean clone with an empty HOME, which gave SIGNOFF PASS for
        ``active_core``, ``bias_ref``, ``lna_match`` and ``arete_linear``
+     - b834830
+     - 2026-12-25
+   * - levels
+     - ``make levels``: the best code at tt with tones of -35, -30 and -25 dBm, the pair off and
+       the -60 dBm floor, outside CI; the two-tone plot comes from it
+     - b834830
+     - 2026-12-25
+   * - CI of a924cbf
+     - as CI, with the first drawing of ``lna_match``, before the vss strip between its columns
      - a924cbf
      - 2026-12-25
    * - CI of d43843f
-     - the same, before ``bias_ref`` and ``lna_match`` were drawn; the plots below and the
-       -35 and -25 dBm levels come from it
+     - as CI, before ``bias_ref`` and ``lna_match`` were drawn
      - d43843f
      - 2026-12-24
    * - cost
@@ -256,8 +264,8 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
    * - gain, EMF to mixer gate, 2.40 to 2.48 GHz, codes 0 and 15
      - at least 10 dB
      - at least 12 dB
-     - 13.86 dB
-     - 12.07 dB (ss_cold)
+     - 14.05 dB
+     - 12.20 dB (ss_cold)
      - met, aim met
      - extracted
      - CI
@@ -265,15 +273,15 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - at most 4.5 dB
      - at most 1.9 dB at tt
      - 1.72 dB
-     - 2.13 dB (ss_hot)
+     - 2.14 dB (ss_hot)
      - met, aim met
      - extracted
      - CI
    * - S11, 2.40 to 2.48 GHz, codes 0 and 15
      - at most -7 dB
      - at most -14 dB
-     - -16.4 dB
-     - -14.21 dB (ss_cold)
+     - -17.2 dB
+     - -14.54 dB (ff_hot)
      - met, aim met
      - extracted
      - CI
@@ -281,38 +289,38 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - at least 1
      -
      - 26.5
-     - 1.76
-     - 1.61 (ff_hot)
+     - 20.3 (ff_hot)
+     - met
      - extracted
      - CI
    * - \|Delta\|, 0.1 to 10 GHz, codes 0 and 15
      - at most 1
      -
-     - 0.972
      - 0.973
      - 0.976 (ss_cold)
+     - met
      - extracted
      - CI
    * - IIP3 at the best code (``iip3_best``)
      - at least -4 dBm
      - at least 10 dBm at tt
-     - 11.83 dBm (code 6)
-     - 1.72 dBm (ss_hot, code 7)
+     - 11.48 dBm (code 6)
+     - 1.49 dBm (ss_hot, code 7)
      - met, aim met
      - extracted
      - CI
    * - IIP3 at the held code (``iip3_held``)
      - at least -6 dBm
      - at least 4 dBm
-     - 11.83 dBm (code 6)
-     - 1.51 dBm (ss_hot, code 5)
+     - 11.48 dBm (code 6)
+     - 1.28 dBm (ss_hot, code 5)
      - met, aim missed at ss_hot and ff_hot
      - extracted
      - CI
    * - IM3 sideband balance, \|lower - upper\| intercept at the best code
      - none
      - at most 3 dB at tt
-     - 1.69 dB
+     - 1.56 dB
      - tt only
      - aim met
      - extracted
@@ -328,23 +336,23 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
    * - cancellation gain, IIP3 at the best code less IIP3 with the pair off (stretch)
      - at least 6 dB at tt
      -
-     - 10.32 dB
-     - 10.60 dB
+     - 10.55 dB
+     - tt only
      - met
      - extracted
      - CI
    * - input P1dB at 2.44 GHz, codes 0 and 15 (stretch)
      - at least -18 dBm
      -
-     - -10.93 dBm
-     - -10.81 dBm
-     - -11.50 dBm (ss_hot)
+     - -10.98 dBm
+     - -11.80 dBm (ss_hot)
+     - met
      - extracted
      - CI
    * - model agreement, model IIP3 against transistors at the best code
      - at most 1.5 dB at tt
      -
-     - 0.25 dB (model 11.58, transistors 11.83 dBm, code 6)
+     - 0.10 dB (model 11.58, transistors 11.48 dBm, code 6)
      - tt only
      - met
      - model and extracted
@@ -352,9 +360,9 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
    * - smallest DAC step through the npn mirror, 20 fixed seeds
      - at least 0.1 LSB
      -
-     - 0.384 LSB
-     - 0.380 LSB
-     - 0.261 LSB (ff_cold, seed 9)
+     - 0.383 LSB
+     - 0.266 LSB (ff_cold, seed 5)
+     - met
      - extracted
      - CI
    * - reference current after a 100 ns supply ramp, share of its on state
@@ -376,17 +384,17 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
    * - function at tt, transient gain from power-up at the reset code (``function_tt``)
      - at least 10 dB
      -
-     - 14.37 dB
-     - 13.99 dB
+     - 14.18 dB
+     - tt only
      - met
      - extracted
      - CI
    * - function at every corner (``function``)
      - at least 10 dB
      -
-     - 14.37 dB
-     - 13.99 dB
-     - 12.29 dB (ss_cold)
+     - 14.18 dB
+     - 12.42 dB (ss_cold)
+     - met
      - extracted
      - CI
    * - supply current with ``en`` low, settled, mixer on its own supply (``pd_current_tt``, ``pd_current``)
@@ -409,7 +417,7 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
      - at least 0.95
      -
      - 1.00
-     - 1.00
+     - 1.00 (every corner)
      - met
      - extracted
      - CI
@@ -464,8 +472,8 @@ IIP3 rows is picked on the model and every IIP3 figure is read on transistors; o
 
 Every row of the specification is met at every corner. The aims are the project's own
 stretch rows beyond the specification, and they gate nothing. One is missed: with the held
-code the IIP3 reads 1.51 dBm at ss_hot and 3.76 dBm at ff_hot against 4 dBm, because there
-even the best code reads only 1.72 and 3.85 dBm with both sidebands within 0.1 dB. No law of
+code the IIP3 reads 1.28 dBm at ss_hot and 3.38 dBm at ff_hot against 4 dBm, because there
+even the best code reads only 1.49 and 3.47 dBm with both sidebands within 0.1 dB. No law of
 the DAC's current can reach the aim at those corners (``doc/failures.rst``). The power-down
 rows are the project's own and binding.
 
@@ -475,20 +483,22 @@ with 100 ps edges, and the IP starts in power-down with ``en`` raised at 120 ns.
 corner is the standard cells' 1.08 V, 125 C library and the fast one the 1.32 V, -40 C library,
 and both worst slacks are hold slacks. The planted faults were each caught in the CI run:
 ``reset_value`` (reset to 0) by ``logic_bench`` with 9 failures of the 110 checks,
-``dac_msb_short`` by ``dac_monotonic`` (-0.120 LSB at ff_cold), ``startup_dead`` by
+``dac_msb_short`` by ``dac_monotonic`` (-0.137 LSB at ff_cold), ``startup_dead`` by
 ``startup_fast`` (1.7e-3 at ss_cold, on the extracted reference), ``pd_clamp_polarity`` by
 ``pd_current`` (8.23 uA at ff_hot), and ``layout_tie`` by the LU.b check of ``make rules``.
 
-With the matching network extracted, Rollett's K is 1.76 at tt and 1.61 at ff_hot, where it
-was above 20 with the network on the schematic (CI run of d43843f): the drawn network couples
-the output back to the input. K stays above 1 and \|Delta\| at 0.97.
+Rollett's K reads 26.5 at tt and 20.3 at ff_hot with the matching network extracted. The
+network's first drawing, with its input column 0.8 um from its output column, coupled the
+output back to the input, and K read 1.76 at tt and 1.61 at ff_hot (CI run of a924cbf). A vss
+strip on Metal5 and TopMetal1 between the columns took that coupling out of the extraction.
+\|Delta\| stays at 0.97.
 
-At the best code at tt the two IM3 sidebands are 6.6 and 4.5 uV at the mixer gate, 1.69 dB
-apart in intercept, and with the pair off the IIP3 reads 1.23 dBm. The -35 and -25 dBm levels,
-the IM3 slope and the -60 dBm floor are a record outside CI (``make levels``). In the CI run of
-d43843f, which still read them, the IIP3 at tt and code 6 was 10.29 dBm with tones of -35 dBm
-and 9.67 dBm with tones of -25 dBm, an IM3 slope of 3.12 dB/dB, and the IM3 with tones of
--60 dBm lay 88 dB below the IM3 that an IIP3 at the -4 dBm limit would give at -30 dBm.
+At the best code at tt the two IM3 sidebands are 7.3 and 5.1 uV at the mixer gate, 1.56 dB
+apart in intercept, and with the pair off the IIP3 reads 0.94 dBm. The -35 and -25 dBm levels,
+the IM3 slope and the -60 dBm floor are a record outside CI (``make levels``). In its run the
+IIP3 at tt and code 6 was 10.53 dBm with tones of -35 dBm, 11.48 dBm with -30 dBm and 9.80 dBm
+with -25 dBm, an IM3 slope of 3.14 dB/dB, and the IM3 with tones of -60 dBm lay 87.6 dB below
+the IM3 that an IIP3 at the -4 dBm limit would give at -30 dBm.
 
 The tanks are centred on the extracted core so that ss_cold, whose resonances sit lowest,
 meets the gain and S11 aims. The wide sweep below (``make wide``, record of commit 23cb838,
@@ -504,7 +514,7 @@ at 2.42, 2.49 and 2.57 GHz at ss_cold, tt and ff_hot for code 0.
 Modes
 -----
 
-.. list-table:: Modes, supply current from ``vdd`` without the mixer (CI run of a924cbf)
+.. list-table:: Modes, supply current from ``vdd`` without the mixer (CI run)
    :header-rows: 1
 
    * - mode
@@ -582,34 +592,34 @@ stage, and read only the picked code on transistors.
      - IIP3 at the held code
    * - tt
      - 6
-     - 11.66 dBm
-     - 11.22 dBm
+     - 11.58 dBm
+     - 11.48 dBm
      - 6
-     - 11.22 dBm
+     - 11.48 dBm
    * - ss_cold
      - 5
-     - 6.37 dBm
-     - 7.00 dBm
+     - 6.41 dBm
+     - 7.20 dBm
      - 5
-     - 7.00 dBm
+     - 7.20 dBm
    * - ss_hot
      - 7
-     - 1.34 dBm
-     - 1.34 dBm
+     - 1.35 dBm
+     - 1.49 dBm
      - 5
-     - 1.14 dBm
+     - 1.28 dBm
    * - ff_cold
      - 7
-     - 8.56 dBm
-     - 7.77 dBm
+     - 8.59 dBm
+     - 7.76 dBm
      - 6
-     - 7.10 dBm
+     - 7.26 dBm
    * - ff_hot
      - 7
      - 4.00 dBm
-     - 3.55 dBm
+     - 3.47 dBm
      - 6
-     - 3.45 dBm
+     - 3.38 dBm
 
 The DAC's reference has a temperature law of its own, three constant-gm cores on rppd less two
 on rsil, so that the held code stays within two codes of the best code at every corner. Its
@@ -631,8 +641,8 @@ of the extracted core made by the same bench at the same corner; nothing is carr
 bench or corner to another. ``doc/model.rst`` describes the model, its sweeps and the search.
 
 The ``iip3`` bench runs the model's two-tone at -30 dBm per tone for all 16 codes, picks the
-best, and reads that code on transistors. In the CI run the model read 11.66 dBm at code 6 at tt
-and the transistors 11.22 dBm, so ``model_agreement`` is 0.44 dB against its limit of 1.5 dB.
+best, and reads that code on transistors. In the CI run the model read 11.58 dBm at code 6 at tt
+and the transistors 11.48 dBm, so ``model_agreement`` is 0.10 dB against its limit of 1.5 dB.
 The model places the npn pair's emitters on the tap of Ls, as the IP does.
 
 IIP3 map
@@ -668,35 +678,35 @@ code 5 to 10.
      - 1.5
      - 3.1
      - 4.9
-     - 7.1
-     - 9.7
-     - **11.7**
+     - 7.0
+     - 9.6
+     - **11.6**
      - 10.7
-     - 9.3
-     - 8.4
-     - 7.9
-     - 7.6
+     - 9.4
+     - 8.5
+     - 8.0
+     - 7.7
+     - 7.5
      - 7.4
      - 7.4
-     - 7.3
      - 7.4
    * - ss_cold
      - 0.6
-     - 1.1
-     - 2.6
-     - 4.4
-     - 6.2
-     - **6.4**
-     - 5.1
-     - 3.8
-     - 2.8
-     - 2.0
-     - 1.5
      - 1.0
-     - 0.6
-     - 0.3
-     - 0.0
-     - -0.2
+     - 2.5
+     - 4.3
+     - 6.1
+     - **6.4**
+     - 5.2
+     - 3.9
+     - 2.9
+     - 2.1
+     - 1.5
+     - 1.1
+     - 0.7
+     - 0.4
+     - 0.1
+     - -0.1
    * - ss_hot
      - -1.2
      - -0.8
@@ -705,32 +715,32 @@ code 5 to 10.
      - 0.9
      - 1.2
      - 1.3
-     - **1.3**
+     - **1.4**
      - 1.3
      - 1.2
      - 1.1
      - 0.9
      - 0.8
      - 0.6
-     - 0.4
+     - 0.5
      - 0.3
    * - ff_cold
      - 3.1
      - 3.3
      - 4.0
-     - 4.7
-     - 5.6
-     - 6.6
-     - 7.7
-     - **8.6**
-     - 8.4
-     - 7.8
+     - 4.8
+     - 5.8
      - 6.9
-     - 6.2
-     - 5.5
-     - 4.9
-     - 4.3
-     - 3.9
+     - 8.0
+     - **8.6**
+     - 8.2
+     - 7.4
+     - 6.5
+     - 5.8
+     - 5.1
+     - 4.5
+     - 4.0
+     - 3.6
    * - ff_hot
      - 0.8
      - 1.2
@@ -754,7 +764,7 @@ code 5 to 10.
 
    The model's IIP3 against trim code at each corner (lines), with the transistors at the best
    code (circles) and at the held code (squares), extracted core, written by ``doc/plots.py``
-   from the CI run of d43843f.
+   from the CI run.
 
 ``make map`` reads every code on long transistor records beside the model's map, and
 ``make map-fault`` gives the map at tt with the planted fault ``dac_msb_short``. Both were last
@@ -768,7 +778,7 @@ Layout
 
 Three leaf cells are drawn, each by a short script in ``layout/`` that takes its devices and nets
 from the block's schematic, and each with a LEF abstract. All three were DRC and LVS clean, and
-extracted, in the CI run of a924cbf, and ``make rules`` (LU.b and the wide-metal spacing)
+extracted, in the CI run, and ``make rules`` (LU.b and the wide-metal spacing)
 passed on each.
 
 .. list-table:: Drawn cells, areas as ``signoff`` reports them
@@ -789,11 +799,12 @@ passed on each.
 
 The npn pair's emitters leave the active core on a port of their own, ``tap``, for the tap of
 Ls. M1 is laid out as fingers with MB beside it and dummies at its ends, QA's units sit beside
-QB in one orientation, and the DAC's units form a common-centroid array with dummies. In
+QB in one orientation, and the DAC's units form a common-centroid array with dummy gates on
+field oxide. In
 ``bias_ref`` MN1 sits in the middle of MN2A to MN2D, and MP1 beside MP2 on single fingers, in
 rows with dummies, with XMOUT in the mirror's row and the start-up and power-down devices apart
 over the resistors. In ``lna_match`` ``rfin`` faces the pad, ``gin`` and ``out`` the coils, and
-``rfout`` the mixer. The coils and the wires between the cells stay schematic, with estimated
+``rfout`` the mixer, with a vss strip between the input's column and the output's. The coils and the wires between the cells stay schematic, with estimated
 loads in ``ip/arete_lna.sp``.
 
 .. figure:: layout.png
@@ -824,27 +835,25 @@ Plots
 -----
 
 The plots are written by ``doc/plots.py`` (``make datasheet RUN=... NOISE_RUN=...
-LEVELS_RUN=...``) from the records of the runs named in each caption. They come from the CI run
-of d43843f, whose bias reference and matching network were on the schematic, and were not
-drawn again from the later run; its gain is 0.2 to 0.3 dB lower and its S11 at tt 1.3 dB
-higher, as the table gives.
+LEVELS_RUN=...``) from the records of the runs named in each caption: the CI run, and for the
+two-tone plot the levels run.
 
 .. figure:: ac_gain.png
    :alt: gain against frequency
 
    Gain from the source EMF to the mixer gate over the band at tt and ss_cold, the worst corner,
-   for codes 0 and 15, extracted core. CI run of d43843f.
+   for codes 0 and 15, extracted cells. CI run.
 
 .. figure:: ac_s11.png
    :alt: S11 against frequency
 
-   S11 over the band at tt and ss_cold, the worst corner, for codes 0 and 15, extracted core. CI run of d43843f.
+   S11 over the band at tt and ff_hot, the worst corner, for codes 0 and 15, extracted cells. CI run.
 
 .. figure:: noise_figure.png
    :alt: noise figure against frequency
 
    Noise figure from 1 to 4 GHz at tt and ss_hot, the worst corner, for codes 0 and 15, with the
-   band shaded, extracted core. CI run of d43843f.
+   band shaded, extracted cells. CI run.
 
 .. figure:: two_tone.png
    :alt: output and IM3 against input level
@@ -852,4 +861,5 @@ higher, as the table gives.
    Fundamental and IM3 at the mixer gate against the power of each tone at tt and code 6, with
    the slope-1 and slope-3 lines through the -30 dBm read meeting at the intercept. The cross is
    the IM3 read with -60 dBm tones (the numerical floor), and the triangle the IM3 with the pair
-   off, extracted core. CI run of d43843f.
+   off, extracted cells. Levels run, whose reads at -30 dBm and with the pair off equal the CI
+   run's.

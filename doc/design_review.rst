@@ -183,8 +183,12 @@ T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``.
        "Trim code read a hair below 8"). The dac bench steps its codes in one dc sweep, p1db's
        single tones take 16 ps steps, the iip3 bench's decks run side by side, and the -35 and
        -25 dBm levels, the slope and the floor at tt became a record outside CI (``make
-       levels``). ``make test`` prints each configuration's seconds.
-     - The clean-clone CI run of a924cbf: 1740 s in all, with ``arete_linear`` 1681 s, ``active_core`` 898 s, ``bias_ref`` 129 s and ``lna_match`` 124 s, side by side.
+       levels``). ``make test`` prints each configuration's seconds. The CI runs of 9459f91
+       failed when three benches at ss_cold passed signoff's 30 minutes a run, at about 8 x
+       1700 s of CPU; the DAC array's 64 tied dummy fingers are now gates on field oxide (269
+       extracted core devices in place of 333), and ``p1db`` reads its single tones at reltol
+       1e-3 (``doc/failures.rst``, "Tied dummies in every transient").
+     - The clean-clone CI run of b834830: 1195 s in all, with ``arete_linear`` 1142 s, ``active_core`` 706 s, ``bias_ref`` 144 s and ``lna_match`` 150 s, side by side (a924cbf: 1740 s).
    * - T2
      - Once ``bias_ref`` is drawn, ``startup_dead`` patches ``ip/bias_ref.sp`` while
        ``startup`` simulates the unchanged GDS, so the fault reads about 1.00 and is reported
@@ -192,7 +196,7 @@ T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``.
      - high
      - ``layout/bias_ref.py`` takes its devices and nets from ``ip/bias_ref.sp`` and the fault
        has ``build = "make layout"``, so the fault's copy extracts the patched reference. It
-       reads 1.7e-3 at ss_cold in the CI run of a924cbf, against 1.00 on the clean tree, not
+       reads 1.7e-3 at ss_cold in the CI runs of a924cbf and b834830, against 1.00 on the clean tree, not
        near 2.8e-5: on the 100 ns ramp the reference starts partly through its own wiring. Two
        redraws moved every NMOS mirror gate beside a quiet net and took the figure from 1.00 to
        1.5e-4, and the single-finger mirror's redraw to 1.7e-3 (``doc/failures.rst``,
@@ -211,7 +215,7 @@ T3 concern the power-down mode and the drawn ``bias_ref`` and ``lna_match``.
        devices stay off, and XMCLAMP holds ``ilna`` at vss. The
        ``pd`` bench reads the supply current from the last 20 us of a 100 us transient, checked
        against the 20 us before, with the mixer on its own supply: 0.036 uA at tt and at most
-       0.95 uA (ff_hot) in the CI run of a924cbf, M1's own off-current included,
+       0.95 uA (ff_hot) in the CI runs of a924cbf and b834830, M1's own off-current included,
        so the cascode gate needed no switch. The planted fault ``pd_clamp_polarity`` drives the
        clamp from ``en`` in place of its inverse and fails ``pd_current``.
      - ``pd_current_tt`` and ``pd_current`` at every corner, ``turn_on`` and ``startup_en``,

@@ -80,13 +80,13 @@ run named in Results.
 
 | cell | size | area | arrangement |
 |---|---|---|---|
-| `active_core` | 173 by 88 um | 15,168 um2 | M1 as fingers with MB beside it and dummies at its ends, QA's units beside QB in one orientation, the DAC's units in a common-centroid array with dummies |
+| `active_core` | 173 by 88 um | 15,168 um2 | M1 as fingers with MB beside it and dummies at its ends, QA's units beside QB in one orientation, the DAC's units in a common-centroid array with dummy gates on field oxide |
 | `bias_ref` | 150 by 148.7 um | 22,302 um2 | MN1 centred among MN2A to MN2D, and the DAC reference's cores likewise, in rows with dummies; MP1 beside MP2, single fingers, with XMOUT's 37 fingers in the same row; start-up and power-down on the right over the resistors; `ilna` and `idac` leave on the edge that faces the core |
-| `lna_match` | 125.2 by 134.8 um | 16,877 um2 | C_IN at the left edge with `rfin` towards the pad and `gin` up towards Lg, C_T with C_O over it, `out` up towards Ld and the core, `rfout` on the right towards the mixer, the bypass MIMs along the rails |
+| `lna_match` | 125.2 by 134.8 um | 16,877 um2 | C_IN at the left edge with `rfin` towards the pad and `gin` up towards Lg, C_T with C_O over it, `out` up towards Ld and the core, `rfout` on the right towards the mixer, a vss strip between the input's and the output's columns, the bypass MIMs along the rails |
 
 The DC devices of `bias_ref` are drawn with few fingers, because each finger is an extracted
-device in every two-tone (`doc/design_review.rst`, T1). Its dummies are gates on field oxide,
-which extract as no transistor. `make rules` measures LU.b and the wide-metal spacing on all
+device in every two-tone (`doc/design_review.rst`, T1). Its dummies, and those of the core's DAC
+array, are gates on field oxide, which extract as no transistor. `make rules` measures LU.b and the wide-metal spacing on all
 three cells.
 
 ![active_core](doc/layout.png)
@@ -98,7 +98,7 @@ three cells.
 ## Results
 
 All figures in this section come from one run unless they name another: `bash .ci/run` on a
-clean clone of commit a924cbf, on 2026-12-25, with an empty HOME. Its verdicts were SIGNOFF
+clean clone of commit b834830, on 2026-12-25, with an empty HOME. Its verdicts were SIGNOFF
 PASS for `active_core`, `bias_ref`, `lna_match` and `arete_linear`. Every analog bench of
 `arete_linear` simulates the three drawn cells extracted from their layouts (capacitance), with
 the coils, the wires between the cells and the mixer load on the schematic. The worst corner
@@ -108,26 +108,26 @@ says so. The aims and the power-down rows are the project's own rows beyond the 
 
 | row | limit | aim | tt | worst corner | status |
 |---|---|---|---|---|---|
-| gain | >= 10 dB | >= 12 dB (`gain_aim`) | 13.86 dB | 12.07 dB (ss_cold) | met, aim met |
-| noise_figure | <= 4.5 dB | <= 1.9 dB at tt | 1.72 dB | 2.13 dB (ss_hot) | met, aim met |
-| s11 | <= -7 dB | <= -14 dB (`s11_aim`) | -16.4 dB | -14.21 dB (ss_cold) | met, aim met |
-| k_factor | >= 1 | | 1.76 | 1.61 (ff_hot) | met |
+| gain | >= 10 dB | >= 12 dB (`gain_aim`) | 14.05 dB | 12.20 dB (ss_cold) | met, aim met |
+| noise_figure | <= 4.5 dB | <= 1.9 dB at tt | 1.72 dB | 2.14 dB (ss_hot) | met, aim met |
+| s11 | <= -7 dB | <= -14 dB (`s11_aim`) | -17.2 dB | -14.54 dB (ff_hot) | met, aim met |
+| k_factor | >= 1 | | 26.5 | 20.3 (ff_hot) | met |
 | delta | <= 1 | | 0.973 | 0.976 (ss_cold) | met |
-| iip3_best | >= -4 dBm | >= 10 dBm at tt (`iip3_aim`) | 11.83 dBm (code 6) | 1.72 dBm (ss_hot, code 7) | met, aim met |
-| iip3_held | >= -6 dBm | >= 4 dBm (`held_aim`) | 11.83 dBm (code 6) | 1.51 dBm (ss_hot, code 5) | met, aim missed at ss_hot and ff_hot |
-| IM3 sideband balance at the best code | | <= 3 dB at tt (`im3_balance`) | 1.69 dB | tt only | aim met |
+| iip3_best | >= -4 dBm | >= 10 dBm at tt (`iip3_aim`) | 11.48 dBm (code 6) | 1.49 dBm (ss_hot, code 7) | met, aim met |
+| iip3_held | >= -6 dBm | >= 4 dBm (`held_aim`) | 11.48 dBm (code 6) | 1.28 dBm (ss_hot, code 5) | met, aim missed at ss_hot and ff_hot |
+| IM3 sideband balance at the best code | | <= 3 dB at tt (`im3_balance`) | 1.56 dB | tt only | aim met |
 | supply_power | <= 16 mW | <= 11.5 mW at tt | 10.66 mW | tt only | met, aim met |
-| cancellation_gain (stretch) | >= 6 dB | | 10.60 dB | tt only | met |
-| input_p1db (stretch) | >= -18 dBm | | -10.81 dBm | -11.50 dBm (ss_hot) | met |
-| model_agreement | <= 1.5 dB | | 0.25 dB (model 11.58, transistors 11.83 dBm) | tt only | met |
-| dac_monotonic | >= 0.1 LSB, 20 seeds | | 0.380 LSB | 0.261 LSB (ff_cold) | met |
+| cancellation_gain (stretch) | >= 6 dB | | 10.55 dB | tt only | met |
+| input_p1db (stretch) | >= -18 dBm | | -10.98 dBm | -11.80 dBm (ss_hot) | met |
+| model_agreement | <= 1.5 dB | | 0.10 dB (model 11.58, transistors 11.48 dBm) | tt only | met |
+| dac_monotonic | >= 0.1 LSB, 20 seeds | | 0.383 LSB | 0.266 LSB (ff_cold) | met |
 | startup_fast | >= 0.95 | | 1.00 | 1.00 | met |
 | startup_slow | >= 0.95 | | 1.00 | 1.00 | met |
 | startup_en | >= 0.95 | | 1.00 | 1.00 | met |
 | pd_current_tt, pd_current | <= 1 uA at tt, <= 5 uA | | 0.036 uA | 0.95 uA (ff_hot) | met |
 | turn_on | <= 1000 ns | | 490 ns | 690 ns (ss_hot) | met |
-| function_tt | >= 10 dB | | 13.99 dB | tt only | met |
-| function | >= 10 dB | | 13.99 dB | 12.29 dB (ss_cold) | met |
+| function_tt | >= 10 dB | | 14.18 dB | tt only | met |
+| function | >= 10 dB | | 14.18 dB | 12.42 dB (ss_cold) | met |
 | logic_bench | 0 failures, 110 checks | | 0 | no corners | met |
 | logic_reset | 0 unknown outputs | | 0 | no corners | met |
 | flow_route | 0 violations | | 0 | flow's own corners | met |
@@ -139,22 +139,25 @@ extraction, and `signoff/bias_ref.toml` and `signoff/lna_match.toml` judge `star
 `s11` with DRC, LVS, extraction and LEF abstracts of their cells. In the `function` bench the
 trim register's RTL runs under `d_cosim` in Icarus from its reset at power-up and drives the
 trim pins through 1 kohm with 100 ps edges. The faults `dac_msb_short` (`dac_monotonic` reads
--0.120 LSB at ff_cold), `startup_dead` (`startup_fast` reads 1.7e-3 at ss_cold),
+-0.137 LSB at ff_cold), `startup_dead` (`startup_fast` reads 1.7e-3 at ss_cold),
 `pd_clamp_polarity` (`pd_current` reads 8.23 uA at ff_hot), `reset_value` (`logic_bench` reads 9
 failures) and `layout_tie` (the LU.b check of `make rules`) were each caught. `startup_dead`
 reads 1.7e-3 and not near 2.8e-5 as on the schematic, because on the 100 ns ramp the drawn
 reference starts partly through its own wiring (`doc/failures.rst`, "Reference started by its
 own wiring"); `signoff/pending` lists it.
 
-Against the run of d43843f, whose bias reference and matching network were schematic, the
-extracted matching network lowered the gain by 0.2 to 0.3 dB and S11 at tt from -17.7 to
--16.4 dB, and Rollett's K fell from 26.5 to 1.76 at tt and 1.61 at ff_hot, still above 1 with
-|Delta| at 0.97: the drawn network adds coupling between the input and the output. The IIP3
-at the best code rose from 11.22 to 11.83 dBm at tt.
+In the first drawing of the matching network the input's column stood 0.8 um from the
+output's, and Rollett's K fell from 26.5 to 1.76 at tt and 1.61 at ff_hot (clean-clone run of
+a924cbf), with S11 at tt at -16.4 dB. A vss strip on Metal5 and TopMetal1 now runs between
+the columns, and the extraction holds no coupling between the input's nets and the output's:
+K reads 26.5 at tt and 20.3 at ff_hot, as with the network on the schematic (CI run of
+d43843f), and the gain at tt rose from 13.86 to 14.05 dB (`doc/failures.rst`, "Input and
+output side by side in the matching network"). The IIP3 at the best code reads 11.48 dBm at
+tt, against 11.22 dBm with the bias reference and the network on the schematic (d43843f).
 
-One aim is missed. With the held code the IIP3 reads 1.51 dBm at ss_hot and 3.76 dBm at
-ff_hot, against the aim of 4 dBm. At those corners even the best code reads only 1.72 and
-3.85 dBm with both sidebands within 0.1 dB, so no law of the DAC's current can reach the aim
+One aim is missed. With the held code the IIP3 reads 1.28 dBm at ss_hot and 3.38 dBm at
+ff_hot, against the aim of 4 dBm. At those corners even the best code reads only 1.49 and
+3.47 dBm with both sidebands within 0.1 dB, so no law of the DAC's current can reach the aim
 there. The three attempts are in `doc/failures.rst`, and the row stays in `signoff/pending`.
 
 The tanks were retuned on the extracted core so that ss_cold, the corner whose resonances sit
@@ -169,9 +172,9 @@ tt and ff_hot.
 The two IM3 sidebands come within 3 dB because QA's emitters return to a tap 40 % of the way
 down Ls and not to M1's source. `doc/sidebands.rst` records how the lower sideband was traced
 (the model with each device's second-order terms removed, and ideal shorts at 2f0 and at the
-beat on each node) and what each fix read. At tt and code 6 the sidebands read 11.83 and
-13.52 dBm (6.6 and 4.5 uV at the mixer gate), against 5.91 and 8.94 dBm at code 10 before the
-tap (`signoff sim` on commit 23cb838).
+beat on each node) and what each fix read. At tt and code 6 the sidebands read 11.48 and
+13.05 dBm (7.3 and 5.1 uV at the mixer gate) in the CI run, against 5.91 and 8.94 dBm at code
+10 before the tap (`signoff sim` on commit 23cb838).
 
 ### Trim
 
@@ -184,13 +187,13 @@ corner. In the CI run:
 
 | corner | model's pick | model there | transistors there | lower, upper sideband | held code, IIP3 |
 |---|---|---|---|---|---|
-| tt | 6 | 11.58 dBm | 11.83 dBm | 11.83, 13.52 dBm | 6, 11.83 dBm |
-| ss_cold | 5 | 6.41 dBm | 7.45 dBm | 10.51, 7.45 dBm | 5, 7.45 dBm |
-| ss_hot | 7 | 1.35 dBm | 1.72 dBm | 1.82, 1.72 dBm | 5, 1.51 dBm |
-| ff_cold | 7 | 8.59 dBm | 8.07 dBm | 8.07, 8.36 dBm | 6, 7.57 dBm |
-| ff_hot | 7 | 4.00 dBm | 3.85 dBm | 3.87, 3.85 dBm | 6, 3.76 dBm |
+| tt | 6 | 11.58 dBm | 11.48 dBm | 11.48, 13.05 dBm | 6, 11.48 dBm |
+| ss_cold | 5 | 6.41 dBm | 7.20 dBm | 10.23, 7.20 dBm | 5, 7.20 dBm |
+| ss_hot | 7 | 1.35 dBm | 1.49 dBm | 1.57, 1.49 dBm | 5, 1.28 dBm |
+| ff_cold | 7 | 8.59 dBm | 7.76 dBm | 7.76, 8.06 dBm | 6, 7.26 dBm |
+| ff_hot | 7 | 4.00 dBm | 3.47 dBm | 3.50, 3.47 dBm | 6, 3.38 dBm |
 
-The model is within 1.1 dB of the transistors at every corner; only tt is a row. The model's
+The model is within 0.83 dB of the transistors at every corner; only tt is a row. The model's
 map at every corner, in the same run, is below (IIP3 in dBm, model, extracted core), and
 `doc/code_map.png` plots it with the transistors' reads at the best and the held code.
 
@@ -228,13 +231,14 @@ Every held code lies within two codes of its corner's best code, and every best 
 5 to 7, inside the 2 to 13 that the trim range keeps clear. The law rests on the ratio of rsil
 to rppd, which the kit's resistor corners move (`doc/crossings.rst`).
 
-With the pair off the IIP3 reads 1.23 dBm at tt, so the cancellation gains 10.60 dB. CI reads
+With the pair off the IIP3 reads 0.94 dBm at tt, so the cancellation gains 10.55 dB. CI reads
 the pair off beside the best code, and the -35 and -25 dBm levels and the -60 dBm floor are a
 record outside CI, `make levels` (`design/levels.toml`), which feeds the datasheet's two-tone
-plot. In the CI run of d43843f, which still read them, the IIP3 at tt and code 6 was 10.29 dBm
-with -35 dBm tones and 9.67 dBm with -25 dBm tones, an IM3 slope of 3.12 dB/dB, and the IM3 with
--60 dBm tones, which bounds the numerical floor, lay 88 dB below the IM3 that an IIP3 at the
--4 dBm limit would give at -30 dBm.
+plot. In `make levels` on the tree of commit b834830 (`signoff sim`, 2026-12-25) the IIP3 at tt
+and code 6 read 10.53 dBm with -35 dBm tones, 11.48 dBm with -30 dBm tones and 9.80 dBm with
+-25 dBm tones, an IM3 slope of 3.14 dB/dB, and the IM3 with -60 dBm tones, which bounds the
+numerical floor, lay 87.6 dB below the IM3 that an IIP3 at the -4 dBm limit would give at
+-30 dBm.
 
 ### Modes, power-down and turn-on
 
@@ -318,7 +322,7 @@ when one of them is missing.
 
 | command | what it does |
 |---|---|
-| `make` | runs every bench at tt in one `signoff sim` call, side by side with one ngspice thread each, and prints one table of their rows; in a fresh clone of a924cbf with an empty HOME it took 370 s on 8 cores |
+| `make` | runs every bench at tt in one `signoff sim` call, side by side with one ngspice thread each, and prints one table of their rows; in a fresh clone of b834830 with an empty HOME it took 225 s on 8 cores |
 | `make test` | the test command: the pytests, `make rules`, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make layout` | writes `ip/trim_dac.sp`, and the GDS of `active_core`, `bias_ref` and `lna_match` in `build/gds/` with their LEF abstracts in `build/lef/` |
 | `make rules` | the project's own LU.b and wide-metal spacing measure on each drawn cell's GDS |
@@ -337,15 +341,19 @@ The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed of
 OPEN means that everything that failed stands in `signoff/pending`, which lists every row
 not met and every part not built yet.
 
-The whole `.ci/run` took 1740 s on 8 cores in the run above, with nothing else running on the
+The whole `.ci/run` took 1195 s on 8 cores in the run above, with nothing else running on the
 machine, against the 30 minutes it must stay within. The four configurations run side by side,
-and `make test` prints each one's seconds: `signoff run` took 898 s for `active_core`, 1681 s for
-`arete_linear` (1590 s of benches and 90 s of faults), 129 s for `bias_ref` and 124 s for
-`lna_match`, and the pytests 27 s. `signoff` shares its slots evenly among `arete_linear`'s four
+and `make test` prints each one's seconds: `signoff run` took 706 s for `active_core`, 1142 s for
+`arete_linear` (1074 s of benches and 68 s of faults), 144 s for `bias_ref` and 150 s for
+`lna_match`, and the pytests 21 s. `signoff` shares its slots evenly among `arete_linear`'s four
 faults, so `make test` gives it four slots a core, and the `iip3` and `p1db` benches run their
-decks side by side. The clean-clone run of commit ee54efe, the first with every leaf drawn, was
-stopped after 50 minutes, and that of d535733 took 1839 s (`doc/failures.rst`, "A tone through
-turn-on in every function run", and `doc/design_review.rst`, T1).
+decks side by side. All runs start together and share the cores, so each long run ends near the
+end of the whole: the CI runs of commit 9459f91 failed when `iip3`, `iip3_held` and `p1db` at
+ss_cold passed the 30 minutes that `signoff` allows a run. The DAC array's dummies, drawn since
+as gates on field oxide, and `p1db`'s tolerance took the time down (`doc/failures.rst`, "Tied
+dummies in every transient"). The clean-clone run of commit ee54efe, the first with every leaf
+drawn, was stopped after 50 minutes, and that of d535733 took 1839 s (`doc/failures.rst`, "A
+tone through turn-on in every function run", and `doc/design_review.rst`, T1).
 
 ## Repository
 
