@@ -250,12 +250,13 @@ def place_dac(pins, left, y0):
     tracks = [snap(offset + switch_width + SWITCH_GAP / 2) for offset in pair_offsets]
 
     # A dummy slot holds only the unit's gates, on field oxide and tied to vdd. With no diffusion
-    # under its poly it is no transistor, so the extracted netlist holds 64 MOS fewer, a fifth of
-    # the time of every transient on the extracted IP (doc/failures.rst, "Tied dummies in every
+    # under its poly it is no transistor, so the extracted netlist holds 64 MOS fewer, which took
+    # the function run at tt from 109 s to 93 s (doc/failures.rst, "Tied dummies in every
     # transient"). Each unit has a diffusion of its own, so no unit loses diffusion to this, and
     # the edge units keep the gates beside them that the inner ones have.
+    corner = probe(unit).active
     dac_units = [[place(unit, x0 + column * pitch, y) if name else
-                  Placed(unit, x0 + column * pitch - probe(unit).active.x0, y - probe(unit).active.y0, drawn=False)
+                  Placed(unit, x0 + column * pitch - corner.x0, y - corner.y0, drawn=False)
                   for column, name in enumerate(row)] for y, row in zip(row_y, grid)]
     pins["dac.vdd_rails"], pins["dac.iref_rails"], pins["dac.drains"], pins["dac.jumpers"] = [], [], {}, []
     for row_index, (y, row) in enumerate(zip(row_y, grid)):
