@@ -376,8 +376,9 @@ Input and output side by side in the matching network
    Extraction put 3.3 fF between ``out`` and ``rfin``, where the TopMetal1 plates faced each
    other across 2.5 um, and 1.6 fF between ``gin`` and ``rfout``. That path carried the output
    back to the input: Rollett's K fell from 26.5 to 1.76 at tt and 1.61 at ff_hot, and S11 at tt
-   rose from -17.7 to -16.4 dB (clean-clone run of ``.ci/run`` on commit a924cbf). A vss strip
-   on Metal5 and TopMetal1 now runs between the two columns, from the vss rail to the top edge.
+   rose from -17.7 to -16.4 dB (clean-clone runs of ``.ci/run`` on commit d43843f, with the
+   network on the schematic, and on a924cbf). A vss strip on Metal5 and TopMetal1 now runs
+   between the two columns, from the vss rail to the top edge.
    No coupling between the input's nets and the output's is left in the extraction, and K reads
    26.5 at tt and at least 20.3 at every corner, with the gain at 14.05 dB at tt and 12.20 dB at
    ss_cold (``signoff sim`` of ``sparam`` and ``ac`` at each corner, tree of commit 9459f91 with
@@ -387,14 +388,15 @@ Tied dummies in every transient
    The CI run of commit 9459f91 failed after 1975 s, and a clean-clone run of ``.ci/run`` on it,
    alone on the machine, failed too: at ss_cold the ``iip3``, ``iip3_held`` and ``p1db`` benches
    had not finished after the 30 minutes that ``signoff`` allows a run, and ``arete_linear``
-   took 1925 s. The configurations' runs all start
-   together and share the 8 cores, so each long run ends near the time of the whole: the CPU
-   time of the benches, about 8 x 1700 s, had reached the time-out. Two causes took most of it.
+   took 1925 s. The configurations' runs all start together and share the 8 cores, so each long
+   run ends near the time of the whole: the CPU time of the benches, about 8 x 1700 s, had
+   reached the time-out. Two causes took most of it.
    The extracted core held 64 PMOS dummy fingers of the DAC array, each tied to vdd on every
    terminal and each a PSP instance in every transient. They are now gates on field oxide, as in
    the bias reference, and the extracted core holds 269 devices in place of 333. With the
-   dummies removed from the extracted netlist by hand, the ``function`` run at tt took 69 s in
-   place of 86 s and read the same gain to 0.1 mdB; with the redrawn array, ``signoff sim`` of
+   dummies removed by hand from the extracted netlist of a ``signoff sim`` run of ``function``
+   at tt on the tree of commit 9459f91, the deck took 69 s in place of 86 s and read the same
+   gain to 0.1 mdB; with the redrawn array, ``signoff sim`` of
    ``function`` at tt took 93 s in place of 109 s and read 14.184 dB both ways (tree of commit
    24fe946 with and without the change). The other cause was ``p1db``'s tolerance: its
    large-signal tones took steps of the truncation error at the configuration's reltol of

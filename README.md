@@ -345,7 +345,9 @@ The whole `.ci/run` took 1195 s on 8 cores in the run above, with nothing else r
 machine, against the 30 minutes it must stay within. The four configurations run side by side,
 and `make test` prints each one's seconds: `signoff run` took 706 s for `active_core`, 1142 s for
 `arete_linear` (1074 s of benches and 68 s of faults), 144 s for `bias_ref` and 150 s for
-`lna_match`, and the pytests 21 s. `signoff` shares its slots evenly among `arete_linear`'s four
+`lna_match`, and the pytests 21 s. Two later clean-clone runs of the same benches, on commits
+f1e7338 and 29599dc, took 1282 s and 1428 s, so the margin to 30 minutes is 6 to 10 minutes on
+this machine. `signoff` shares its slots evenly among `arete_linear`'s four
 faults, so `make test` gives it four slots a core, and the `iip3` and `p1db` benches run their
 decks side by side. All runs start together and share the cores, so each long run ends near the
 end of the whole: the CI runs of commit 9459f91 failed when `iip3`, `iip3_held` and `p1db` at
